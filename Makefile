@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv gmid test signoff noise-breakdown plots clean $(BENCHES)
+.PHONY: venv gmid test signoff noise-breakdown plots oppoint clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -26,6 +26,11 @@ test: venv
 # one testbench at one corner, e.g. make pulse CORNER=ss_hot
 $(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# operating point of every charge amplifier device, on the schematic
+oppoint: venv
+	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic
+	grep -h '^op ' build/signoff/nephos.sim.oppoint/spec/oppoint/$(CORNER)/run.log
 
 # equivalent noise charge by source, into build/noise
 noise-breakdown: venv

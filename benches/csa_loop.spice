@@ -1,13 +1,14 @@
 Charge amplifier loop gain
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/channel.spice
-* the loop reaches inside the charge amplifier, so its file is read here
-.include cells/csa_pz.spice
 
 * channel with the charge amplifier loop brought out at x
 .subckt channel_csa_break in out vref xa xf vdd vss
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
-xcsa in xa xf xd xd csa pz ref1 vref ib_fe vdd vss csa_pz_core
+xcore in xa xf xd xd csa pz vdum pg vbn vcn vbpc vdd vss csa_core
+xcbias ib_fe xd vdum ref1 vref pg vbn vcn vbpc vdd vss csa_bias
+cw_x xa vss 5f $ wire estimate, join of the x pair
+cw_xd xd vss 3f $ wire estimate, join of the xd pair
 xint1 pz o1 ref1 ib_i1 vdd vss integrator
 xint2 o1 o2 vref ib_i2 vdd vss integrator
 xint3 o2 o3 vref ib_i3 vdd vss integrator

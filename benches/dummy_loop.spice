@@ -1,13 +1,14 @@
 Dummy preamplifier loop gain
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/channel.spice
-* the loop reaches inside the charge amplifier, so its file is read here
-.include cells/csa_pz.spice
 
 * channel with the dummy's unity-feedback loop brought out
 .subckt channel_dummy_break in out vref xda xdf vdd vss
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
-xcsa in x x xda xdf csa pz ref1 vref ib_fe vdd vss csa_pz_core
+xcore in x x xda xdf csa pz vdum pg vbn vcn vbpc vdd vss csa_core
+xcbias ib_fe xdf vdum ref1 vref pg vbn vcn vbpc vdd vss csa_bias
+cw_x x vss 5f $ wire estimate, join of the x pair
+cw_xd xda vss 3f $ wire estimate, join of the xd pair
 xint1 pz o1 ref1 ib_i1 vdd vss integrator
 xint2 o1 o2 vref ib_i2 vdd vss integrator
 xint3 o2 o3 vref ib_i3 vdd vss integrator

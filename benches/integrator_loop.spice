@@ -1,13 +1,11 @@
 Integrator loop gains
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/channel.spice
-* the loop reaches inside the charge amplifier, so its file is read here
-.include cells/csa_pz.spice
 
 * channels with one integrator brought out at its output (oa amplifier side, of load side)
 .subckt channel_int1_break in out vref oa of vdd vss
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
-xcsa in x x xd xd csa pz ref1 vref ib_fe vdd vss csa_pz_core
+xcsa in csa pz ref1 vref ib_fe vdd vss csa_pz
 xint1 pz oa of ref1 ib_i1 vdd vss integrator_core
 xint2 of o2 vref ib_i2 vdd vss integrator
 xint3 o2 o3 vref ib_i3 vdd vss integrator
@@ -16,7 +14,7 @@ xint4 o3 out vref ib_i4 vdd vss integrator
 
 .subckt channel_int2_break in out vref oa of vdd vss
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
-xcsa in x x xd xd csa pz ref1 vref ib_fe vdd vss csa_pz_core
+xcsa in csa pz ref1 vref ib_fe vdd vss csa_pz
 xint1 pz o1 ref1 ib_i1 vdd vss integrator
 xint2 o1 oa of vref ib_i2 vdd vss integrator_core
 xint3 of o3 vref ib_i3 vdd vss integrator
@@ -25,7 +23,7 @@ xint4 o3 out vref ib_i4 vdd vss integrator
 
 .subckt channel_int3_break in out vref oa of vdd vss
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
-xcsa in x x xd xd csa pz ref1 vref ib_fe vdd vss csa_pz_core
+xcsa in csa pz ref1 vref ib_fe vdd vss csa_pz
 xint1 pz o1 ref1 ib_i1 vdd vss integrator
 xint2 o1 o2 vref ib_i2 vdd vss integrator
 xint3 o2 oa of vref ib_i3 vdd vss integrator_core
@@ -35,7 +33,7 @@ xint4 of out vref ib_i4 vdd vss integrator
 * the last stage's load side is the output itself
 .subckt channel_int4_break in vref oa of vdd vss
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
-xcsa in x x xd xd csa pz ref1 vref ib_fe vdd vss csa_pz_core
+xcsa in csa pz ref1 vref ib_fe vdd vss csa_pz
 xint1 pz o1 ref1 ib_i1 vdd vss integrator
 xint2 o1 o2 vref ib_i2 vdd vss integrator
 xint3 o2 o3 vref ib_i3 vdd vss integrator

@@ -1,4 +1,6 @@
 * Readout channel
+.include csa_pz.spice
+
 .subckt channel in out vref vdd vss
 
 * bias

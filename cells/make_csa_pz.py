@@ -1,7 +1,11 @@
-"""Type out csa_pz.spice from the sizes below."""
+"""Type out csa_core.spice and csa_bias.spice from the sizes below."""
 
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nephos.netlist import duplicates  # noqa: E402
+
 
 def junctions(w, nf):
     finger = w / nf
@@ -29,11 +33,11 @@ P = dict(
     leg=30.73, half=15.76, trim=15.24, rpz_legs=8, rin_legs=3, ri_legs=6, strings=4,
     cc=0.5, ccd=2.0, gate_legs=20, cgate=5.0,
 )
-target = Path(__file__).with_name("csa_pz.spice")
+folder = Path(__file__).parent
 for arg in sys.argv[1:]:
     key, value = arg.split("=")
     if key == "out":
-        target = value
+        folder = Path(value)
         continue
     P[key] = tuple(float(v) for v in value.split(",")) if "," in value else float(value)
 
@@ -64,38 +68,25 @@ def side(pf):
     return round((pf / 2e-3) ** 0.5 - 0.15, 2)
 
 
-lines = ["* csa_pz charge amplifier and pole-zero",
-         "* Typed out by make_csa_pz.py beside this file. Change the sizes there and rerun it.", "",
-         ".subckt csa_pz_core in xa xf xda xdf out pz ref1 vref ib vdd vss", ""]
-add = lines.extend
+def write(name, lines):
+    text = "\n".join(lines) + "\n"
+    while "\n\n\n" in text:
+        text = text.replace("\n\n\n", "\n\n")
+    twice = duplicates(text)
+    if twice:
+        raise SystemExit(f"{name}: instance names given twice: {', '.join(twice[:5])}")
+    path = folder / name
+    path.write_text(text)
+    print("wrote", path)
 
-add(["* bias reference"])
-add(dev("xmpb", "ib", "ib", "vdd", "vdd", "pfet_01v8", "mpb", "diode for the 5 uA from ib, L 2 as every PMOS mirror"))
-add(["* mirror gate filter", "* Filter the mirror gates, because the bias block's noise otherwise reaches x through the load."])
-nodes = ["ib"] + [f"pg{i}" for i in range(1, int(P["gate_legs"]))] + ["pg"]
-for i in range(int(P["gate_legs"])):
-    lines.append(f"xrg{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
-add([f"* {P['cgate']:g} pF to vdd with {P['gate_legs'] * 0.2:g} MOhm, corner near 8 kHz",
-     f"xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w={side(P['cgate']):g} l={side(P['cgate']):g}"])
-add(dev("xmpnb", "nbias", "pg", "vdd", "vdd", "pfet_01v8", "mpnb", "4 uA, an eighth of one sink unit"))
-add(["* eight sink units in series, so the diode needs an eighth of the unit current"])
-chain = ["nbias"] + [f"nb{i}" for i in range(1, 8)] + ["vss"]
-for i in range(8):
-    lines.append(mos(f"xmnb{i+1}", chain[i], "nbias", chain[i+1], "vss", "nfet_01v8", P["m2"][0], P["m2"][1], int(P["m2"][2])))
-add(dev("xmncp", "vbpc", "nbias", "vss", "vss", "nfet_01v8", "mncp", "long device for 0.8 uA into the cascode diode"))
-add(dev("xmpcp", "vbpc", "vbpc", "vdd", "vdd", "pfet_01v8", "mpcp", "VSG of the cascode plus about 0.45 V across the load"))
-add(dev("xmpcn", "vcn", "pg", "vdd", "vdd", "pfet_01v8", "mpcn", "2 to 4 uA, so the follower's noise at vcn stays low, L 2 as the mirrors"))
-add(dev("xmcn", "vss", "xdf", "vcn", "vcn", "pfet_01v8_lvt", "mcn", "low density so the folding node sits 0.17 V under x at ss_cold, W*L 32 um^2 against 1/f"))
-add([""])
 
-add(["* sink gate filter", "* Use a large capacitor, because the filter resistor's noise reaches the input",
-     "* through the sink gm as a parallel noise current. Keep the chain short, because the",
-     "* sink gates add about 26 pF and the channel must settle soon after power-up."])
-nodes = ["nbias"] + [f"vbn{i}" for i in range(1, int(P["filter_legs"]))] + ["vbn"]
-for i in range(int(P["filter_legs"])):
-    lines.append(f"xrb{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
-add(["* 20 pF and the sink gates with 2 MOhm, corner near 1.7 kHz",
-     f"xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w={P['cfil']:g} l={P['cfil']:g}", ""])
+# drawn leaf: the signal path and every matched device, without wire loads
+core = ["* csa_core charge amplifier and pole-zero, drawn",
+        "* Typed out by make_csa_pz.py beside this file. Change the sizes there and rerun it.",
+        "* The layout gives the wiring, so this netlist has no wire loads. x and xd of the",
+        "* charge amplifier and of its dummy come out as two ports each, joined in csa_pz.", "",
+        ".subckt csa_core in xa xf xda xdf out pz vdum pg vbn vcn vbpc vdd vss", ""]
+add = core.extend
 
 add(["* input branch", "* Ten copies of one unit each, so the dummy is an exact tenth."])
 n = P["copies"]
@@ -111,7 +102,7 @@ add([""])
 add(["* feedback line", "* Keep Rf as its 40 legs of 200 kOhm, because the line sets the step shape and decay."])
 nodes = ["xf"] + [f"rf{i}" for i in range(1, int(P["rf_legs"]))] + ["in"]
 for i in range(int(P["rf_legs"])):
-    lines.append(f"xrf{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
+    core.append(f"xrf{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
 add(["* 250 fF, one unit of the pole-zero array",
      f"xcf xf in sky130_fd_pr__cap_mim_m3_1 w={P['cunit']:g} l={P['cunit']:g}", ""])
 
@@ -127,13 +118,12 @@ rin = P["rin_legs"] * leg
 ri = P["ri_legs"] * leg + kohm(P["trim"])
 add(["* pole-zero network", f"* {P['cpz_units']:g} units of Cf, {cpz:g} pF"])
 for i in range(int(P["cpz_units"])):
-    lines.append(f"xcpz{i+1} out pz sky130_fd_pr__cap_mim_m3_1 w={P['cunit']:g} l={P['cunit']:g}")
+    core.append(f"xcpz{i+1} out pz sky130_fd_pr__cap_mim_m3_1 w={P['cunit']:g} l={P['cunit']:g}")
 add([f"* {rpz:.1f} kOhm puts Rpz*Cpz on the step decay ({rpz * cpz * 1e-3:.3f} us),"
      f" Cpz*(Rpz||Rin) is {cpz * rpz * rin / (rpz + rin) * 1e-3:.3f} us",
      "* Build Rpz and the divider from the integrators' leg, so the idle ratio holds over the resistor corners."])
-rows, inner = string("rpz", "out", "pz", int(P["rpz_legs"]))
+rows, _ = string("rpz", "out", "pz", int(P["rpz_legs"]))
 add(rows + [""])
-wire_nodes = list(inner)
 
 add(["* dummy preamplifier"])
 add(dev("xm1d", "foldd", "xdf", "vdd", "vdd", "pfet_01v8", "m1", "one input unit, 30 uA"))
@@ -146,42 +136,64 @@ add(["* Keep 2 pF at the dummy output, because at unity feedback its phase margi
 add(dev("xmfd", "vss", "xdf", "vdum", "vdum", "pfet_01v8_lvt", "mf", "twelve follower units, same density as the CSA follower", P["mfd_units"]))
 add(dev("xmsd", "vdum", "pg", "vdd", "vdd", "pfet_01v8", "ms", "one source unit per follower unit", P["msd_units"]))
 add(dev("xmst", "vdum", "pg", "vdd", "vdd", "pfet_01v8", "mst", "carries the divider current, sized for out equal to vdum at tt"))
+core.append(".ends csa_core")
+write("csa_core.spice", core)
+
+# schematic leaf: bias network and reference divider, with wire loads
+bias = ["* csa_bias charge amplifier bias and reference divider",
+        "* Typed out by make_csa_pz.py beside this file. Change the sizes there and rerun it.", "",
+        ".subckt csa_bias ib xdf vdum ref1 vref pg vbn vcn vbpc vdd vss", ""]
+add = bias.extend
+
+add(["* bias reference"])
+add(dev("xmpb", "ib", "ib", "vdd", "vdd", "pfet_01v8", "mpb", "diode for the 5 uA from ib, L 2 as every PMOS mirror"))
+add(["* mirror gate filter", "* Filter the mirror gates, because the bias block's noise otherwise reaches x through the load."])
+nodes = ["ib"] + [f"pg{i}" for i in range(1, int(P["gate_legs"]))] + ["pg"]
+for i in range(int(P["gate_legs"])):
+    bias.append(f"xrg{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
+add([f"* {P['cgate']:g} pF to vdd with {P['gate_legs'] * 0.2:g} MOhm, corner near 8 kHz",
+     f"xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w={side(P['cgate']):g} l={side(P['cgate']):g}"])
+add(dev("xmpnb", "nbias", "pg", "vdd", "vdd", "pfet_01v8", "mpnb", "4 uA, an eighth of one sink unit"))
+add(["* eight sink units in series, so the diode needs an eighth of the unit current"])
+chain = ["nbias"] + [f"nb{i}" for i in range(1, 8)] + ["vss"]
+for i in range(8):
+    bias.append(mos(f"xmnb{i+1}", chain[i], "nbias", chain[i+1], "vss", "nfet_01v8", P["m2"][0], P["m2"][1], int(P["m2"][2])))
+add(dev("xmncp", "vbpc", "nbias", "vss", "vss", "nfet_01v8", "mncp", "long device for 0.8 uA into the cascode diode"))
+add(dev("xmpcp", "vbpc", "vbpc", "vdd", "vdd", "pfet_01v8", "mpcp", "VSG of the cascode plus about 0.45 V across the load"))
+add(dev("xmpcn", "vcn", "pg", "vdd", "vdd", "pfet_01v8", "mpcn", "2 to 4 uA, so the follower's noise at vcn stays low, L 2 as the mirrors"))
+add(dev("xmcn", "vss", "xdf", "vcn", "vcn", "pfet_01v8_lvt", "mcn", "low density so the folding node sits 0.17 V under x at ss_cold, W*L 32 um^2 against 1/f"))
 add([""])
 
-n = int(P["strings"])
-r1, r2 = (rpz + rin) / n, ri / n
+add(["* sink gate filter", "* Use a large capacitor, because the filter resistor's noise reaches the input",
+     "* through the sink gm as a parallel noise current. Keep the chain short, because the",
+     "* sink gates add about 26 pF and the channel must settle soon after power-up."])
+nodes = ["nbias"] + [f"vbn{i}" for i in range(1, int(P["filter_legs"]))] + ["vbn"]
+for i in range(int(P["filter_legs"])):
+    bias.append(f"xrb{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
+add(["* 20 pF and the sink gates with 2 MOhm, corner near 1.7 kHz",
+     f"xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w={P['cfil']:g} l={P['cfil']:g}", ""])
+
+count = int(P["strings"])
+r1, r2 = (rpz + rin) / count, ri / count
 add(["* reference divider",
-     f"* {n} strings of Rpz + Rin over {n} of Ri, {r1:.1f} over {r2:.1f} kOhm, Thevenin {r1 * r2 / (r1 + r2):.1f} kOhm"])
-for k in range(n):
+     f"* {count} strings of Rpz + Rin over {count} of Ri, {r1:.1f} over {r2:.1f} kOhm, Thevenin {r1 * r2 / (r1 + r2):.1f} kOhm"])
+wire_nodes = []
+for k in range(count):
     rows, inner = string(f"rd{k + 1}", "vdum", "ref1", int(P["rpz_legs"] + P["rin_legs"]))
-    lines.extend(rows)
+    bias.extend(rows)
     wire_nodes += inner
-for k in range(n):
+for k in range(count):
     rows, inner = string(f"rv{k + 1}", "ref1", "vref", int(P["ri_legs"]), last="trim")
-    lines.extend(rows)
+    bias.extend(rows)
     wire_nodes += inner
 add([""])
 
-add(["* wire loads"])
-wires = dict(xa=5, xda=3, nb1=1, nb2=1, nb3=1, nb4=1, nb5=1, nb6=1, nb7=1, in_=20, xf=20, xdf=5, fold=10, foldd=3, load=3, loadd=2, out=10, pz=10, vdum=5,
-             ref1=5, nbias=3, pg=10, vbn=10, vbpc=3, vcn=5)
+add(["* wire loads, with the routes to the drawn leaf"])
+wires = dict(nb1=1, nb2=1, nb3=1, nb4=1, nb5=1, nb6=1, nb7=1, nbias=3, pg=10, vbn=10, vbpc=3, vcn=5, xdf=3, vdum=5, ref1=5)
 for net, ff in wires.items():
-    net = net.rstrip("_")
-    lines.append(f"cw_{net} {net} vss {ff}f $ wire estimate")
-for i in range(1, int(P["rf_legs"])):
-    lines.append(f"cw_rf{i} rf{i} vss 1f $ wire estimate")
-for i in range(1, int(P["filter_legs"])):
-    lines.append(f"cw_vbn{i} vbn{i} vss 1f $ wire estimate")
-for i in range(1, int(P["gate_legs"])):
-    lines.append(f"cw_pg{i} pg{i} vss 1f $ wire estimate")
-for node in wire_nodes:
-    lines.append(f"cw_{node} {node} vss 1f $ wire estimate")
-add([".ends csa_pz_core", "",
-     ".subckt csa_pz in out pz ref1 vref ib vdd vss",
-     "xcore in x x xd xd out pz ref1 vref ib vdd vss csa_pz_core",
-     ".ends csa_pz"])
-text = "\n".join(line for line in lines) + "\n"
-while "\n\n\n" in text:
-    text = text.replace("\n\n\n", "\n\n")
-open(target, "w").write(text)
-print("wrote", target)
+    bias.append(f"cw_{net} {net} vss {ff}f $ wire estimate")
+
+for node in [f"pg{i}" for i in range(1, int(P["gate_legs"]))] + [f"vbn{i}" for i in range(1, int(P["filter_legs"]))] + wire_nodes:
+    bias.append(f"cw_{node} {node} vss 1f $ wire estimate")
+bias.append(".ends csa_bias")
+write("csa_bias.spice", bias)

@@ -400,14 +400,3 @@ def test_startup_post_fails_without_supply_step(tmp_path):
 def test_startup_post_fails_on_garbled_table(tmp_path):
     (tmp_path / "startup.txt").write_text("time i(vq) v(out) v(vdd)\n0 0 0.9\n")
     assert post.main(["startup", str(tmp_path)]) == 1
-
-
-def test_generated_files_are_current(tmp_path):
-    import subprocess
-    import sys
-    root = Path(__file__).resolve().parent.parent
-    out = tmp_path / "csa_pz.spice"
-    subprocess.run([sys.executable, str(root / "cells" / "make_csa_pz.py"), f"out={out}"], check=True, capture_output=True)
-    assert out.read_text() == (root / "cells" / "csa_pz.spice").read_text()
-    result = subprocess.run([sys.executable, "-m", "nephos.oppoint", "--check"], cwd=root, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout

@@ -1,0 +1,34 @@
+"""Tests of the typed-out cells."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+from nephos.netlist import duplicates
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPED = ["csa_core.spice", "csa_bias.spice"]
+
+
+def test_duplicates_finds_a_repeated_instance():
+    text = ".subckt a x y\ncw_rd4_1 x 0 1f\nr1 x y 1k\nCW_RD4_1 y 0 1f\n.ends\n"
+    assert duplicates(text) == ["CW_RD4_1"]
+
+
+def test_duplicates_keeps_subcircuits_apart():
+    text = ".subckt a x\nr1 x 0 1k\n.ends\n.subckt b x\nr1 x 0 1k\n* r1 x 0 1k\n.ends\n"
+    assert duplicates(text) == []
+
+
+def test_typed_out_cells_have_no_duplicate_instance():
+    for name in TYPED:
+        print(f"checking {name}")
+        assert duplicates((ROOT / "cells" / name).read_text()) == [], name
+
+
+def test_generated_files_are_current(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "cells" / "make_csa_pz.py"), f"out={tmp_path}"], check=True, capture_output=True)
+    for name in TYPED:
+        assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
+    result = subprocess.run([sys.executable, "-m", "nephos.oppoint", "--check"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
