@@ -55,10 +55,17 @@ def pdk_root():
     return root
 
 
+# the start-up lines of the sign-off command, which read the kit as the judged runs do
+STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 def run_ngspice(folder, deck, log):
     """Run one deck in batch mode in its folder, failing with the log's path."""
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # Line buffering keeps ngspice's notes on stderr out of the printed numbers.
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on {deck}; see {folder / log}")
 

@@ -13,17 +13,27 @@ from .pulses import one_pulse
 from .waves import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "csa_pz", "integrator", "channel"]
+CELLS = ["bias", "csa_core", "csa_bias", "integrator", "channel"]
+EXTRACTED = ROOT / "build" / "extracted"
 
 
-def deck(corner_header):
+def cell_file(cell, extracted):
+    """A cell's netlist, the drawn core's as extracted where asked."""
+    if extracted and (EXTRACTED / f"{cell}.spice").exists():
+        return EXTRACTED / f"{cell}.spice"
+    if extracted and cell == "csa_core":
+        raise SystemExit(f"no extracted netlist {EXTRACTED / 'csa_core.spice'}; run make extract first")
+    return ROOT / "cells" / f"{cell}.spice"
+
+
+def deck(corner_header, extracted=False):
     """The noise testbench with the models inlined and a per-device summary."""
     lines = []
     for line in (ROOT / "benches" / "noise.spice").read_text().splitlines():
         if line.startswith(".lib "):
             lines.append(corner_header)
         elif line.startswith(".include cells/"):
-            lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS]
+            lines += [f".include {cell_file(cell, extracted)}" for cell in CELLS]
         elif line.startswith("noise "):
             lines.append(line + " 1")
             lines += ["setplot noise2", "print all", "setplot noise1"]
@@ -89,6 +99,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="break the channel's equivalent noise charge down by source")
     parser.add_argument("--corner", default="ss_hot")
     parser.add_argument("--top", type=int, default=25)
+    parser.add_argument("--extracted", action="store_true", help="use the drawn core's extracted netlist")
     parser.add_argument("-o", "--output", type=Path, default=Path("build/noise"))
     args = parser.parse_args(argv)
     root = pdk_root()
@@ -98,7 +109,7 @@ def main(argv=None):
 
     folder = args.output / args.corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "noise.spice").write_text(deck(header(table[args.corner], root)))
+    (folder / "noise.spice").write_text(deck(header(table[args.corner], root), args.extracted))
     print(f"running noise at {args.corner} in {folder}", flush=True)
     run_ngspice(folder, "noise.spice", "noise.log")
     try:
