@@ -2,12 +2,13 @@
 
 CONFIG := signoff/nephos.toml
 CORNER ?= tt
+VIEW ?= extracted
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv gmid test signoff noise-breakdown plots oppoint clean $(BENCHES)
+.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -15,6 +16,16 @@ $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
+
+# drawn core into build/gds, its picture into doc, its extracted netlist into build/extracted
+layout: venv
+	$(PYTHON) -m layout.csa_core build/gds/csa_core.gds
+
+layout-plot: layout
+	$(PYTHON) -m layout.plot build/gds/csa_core.gds doc/csa_core_layout.png
+
+extract: layout
+	signoff extract signoff/csa_pz.toml csa_core
 
 # gm/ID tables into build/gmid
 gmid: venv
@@ -24,7 +35,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # one testbench at one corner, e.g. make pulse CORNER=ss_hot
-$(BENCHES): venv
+$(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # operating point of every charge amplifier device, on the schematic
@@ -36,10 +47,15 @@ oppoint: venv
 noise-breakdown: venv
 	$(PYTHON) -m nephos.noise_report --corner $(CORNER)
 
-signoff: venv
+signoff: venv layout
+	signoff run signoff/csa_pz.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# every testbench at the crossings, into doc/crossings.rst (VIEW=schematic or extracted)
+crossings: venv
+	$(PYTHON) -m nephos.crossings $(if $(filter schematic,$(VIEW)),--schematic)
 
 # datasheet plots from the last sign-off run, into doc
 plots: venv

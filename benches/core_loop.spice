@@ -1,0 +1,43 @@
+Drawn core loop gain
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/csa_bias.spice
+
+* drawn core with its bias leaf, the loop open at the x pair
+.subckt core_break in xa xf vref ib vdd vss
+xcore in xa xf xd xd out pz vdum pg vbn vcn vbpc vdd vss csa_core
+xcbias ib xd vdum ref1 vref pg vbn vcn vbpc vdd vss csa_bias
+cw_xd xd vss 3f $ wire estimate, join of the xd pair
+
+* first integrator's input leg, into its virtual ground at vref
+xrin1 pz rin1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+xrin3 rin2 vref vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+.ends core_break
+
+* supply, reference and the 5 uA bias sinks
+vsupply vdd 0 {vdd}
+vrefsource vrefsource 0 {vref}
+rrefv vrefsource vrefv 1k
+rrefi vrefsource vrefi 1k
+ibiasv ibv 0 dc 5u
+ibiasi ibi 0 dc 5u
+
+* voltage injection copy
+cdetv inv 0 10p
+xv inv av_core fv_core vrefv ibv vdd 0 core_break
+vpv_core av_core fv_core dc 0 ac 1
+
+* current injection copy
+cdeti ini 0 10p
+xi ini ai_core fi_core vrefi ibi vdd 0 core_break
+vpi_core ai_core fi_core dc 0 ac 0
+iinj_core 0 fi_core dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 1g
+wrdata loop.txt v(av_core) v(fv_core) i(vpi_core)
+.endc
+.end
