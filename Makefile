@@ -47,9 +47,10 @@ oppoint: venv
 noise-breakdown: venv
 	$(PYTHON) -m nephos.noise_report --corner $(CORNER)
 
+# every configuration in signoff/, all of them run before the result is taken
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: venv layout
-	signoff run signoff/csa_pz.toml
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
