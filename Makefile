@@ -26,6 +26,7 @@ layout-plot: layout
 
 extract: layout
 	signoff extract signoff/csa_pz.toml csa_core
+	$(PYTHON) -m nephos.parasitics
 
 # gm/ID tables into build/gmid
 gmid: venv

@@ -68,7 +68,7 @@ xrb10 vbn9 vbn vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
 * reference divider
-* 4 strings of Rpz + Rin over 4 of Ri, 43.2 over 24.4 kOhm, Thevenin 15.6 kOhm
+* 4 strings of Rpz + Rin over 4 of Ri, 43.2 over 24.6 kOhm, Thevenin 15.7 kOhm
 xrd1_1 vdum rd1_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_2 rd1_1 rd1_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_3 rd1_2 rd1_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
@@ -123,28 +123,28 @@ xrv1_3 rv1_2 rv1_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv1_4 rv1_3 rv1_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv1_5 rv1_4 rv1_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv1_6 rv1_5 rv1_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_h rv1_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=15.24
+xrv1_h rv1_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
 xrv2_1 ref1 rv2_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv2_2 rv2_1 rv2_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv2_3 rv2_2 rv2_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv2_4 rv2_3 rv2_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv2_5 rv2_4 rv2_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv2_6 rv2_5 rv2_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_h rv2_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=15.24
+xrv2_h rv2_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
 xrv3_1 ref1 rv3_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv3_2 rv3_1 rv3_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv3_3 rv3_2 rv3_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv3_4 rv3_3 rv3_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv3_5 rv3_4 rv3_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv3_6 rv3_5 rv3_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_h rv3_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=15.24
+xrv3_h rv3_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
 xrv4_1 ref1 rv4_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv4_2 rv4_1 rv4_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv4_3 rv4_2 rv4_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv4_4 rv4_3 rv4_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv4_5 rv4_4 rv4_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrv4_6 rv4_5 rv4_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_h rv4_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=15.24
+xrv4_h rv4_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
 
 * wire loads, with the routes to the drawn leaf
 cw_nb1 nb1 vss 1f $ wire estimate

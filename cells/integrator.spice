@@ -48,7 +48,7 @@ xrin1 in rin1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrin3 rin2 vm vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 
-* feedback resistor, six legs and one trim leg of 7.7 kOhm, g = 2.172
+* feedback resistor, six legs and one trim leg of 8.2 kOhm, g = 2.183
 * The trim leg sets g in steps of about 1% (1 kOhm, 2 um of length). All
 * other legs are the Rin leg, so g tracks over corners and mismatch.
 xri1 vm ri1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
@@ -57,9 +57,9 @@ xri3 ri2 ri3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xri4 ri3 ri4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xri5 ri4 ri5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xri6 ri5 ri6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xritrim ri6 o vss sky130_fd_pr__res_high_po w=0.69 l=15.24
-* 3.80 pF, tau = Ri*Ci = 0.371 us with Ri 97.7 kOhm
-xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.44 l=43.44
+xritrim ri6 o vss sky130_fd_pr__res_high_po w=0.69 l=16.37
+* 3.73 pF, tau = Ri*Ci = 0.367 us with Ri 98.2 kOhm
+xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.06 l=43.06
 
 * wire loads
 cw_vm vm vss 10f  $ wire estimate

@@ -30,7 +30,7 @@ P = dict(
     mfd_units=12, msd_units=12, mst=(2.34, 2, 1),
     rleg=200, rf_legs=40, filter_legs=10, cfil=99.85,
     cunit=11.03, cpz_units=46,
-    leg=30.73, half=15.76, trim=15.24, rpz_legs=8, rin_legs=3, ri_legs=6, strings=4,
+    leg=30.73, half=15.76, trim=16.37, rpz_legs=8, rin_legs=3, ri_legs=6, strings=4,
     cc=0.5, ccd=2.0, gate_legs=20, cgate=5.0,
 )
 folder = Path(__file__).parent
