@@ -44,9 +44,9 @@ oppoint: venv
 	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic
 	grep -h '^op ' build/signoff/nephos.sim.oppoint/spec/oppoint/$(CORNER)/run.log
 
-# equivalent noise charge by source, into build/noise
-noise-breakdown: venv
-	$(PYTHON) -m nephos.noise_report --corner $(CORNER)
+# equivalent noise charge by source, into build/noise (VIEW=schematic for the drawn core's schematic)
+noise-breakdown: venv extract
+	$(PYTHON) -m nephos.noise_report --corner $(CORNER) $(if $(filter schematic,$(VIEW)),,--extracted)
 
 # every configuration in signoff/, all of them run before the result is taken
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

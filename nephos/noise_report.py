@@ -60,12 +60,31 @@ def contributions(log_text):
     return devices
 
 
-def group(name):
-    """Block and device of a noise source, with repeated legs folded together."""
+def extracted_devices(text):
+    """Model and size of each device of an extracted netlist, by instance name."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+            sizes = [word for word in words if word.split("=")[0] in ("w", "l")]
+            if model:
+                found[words[0].lower()] = " ".join([model.replace("sky130_fd_pr__", "")] + sizes)
+    return found
+
+
+def group(name, drawn=None):
+    """Block and device of a noise source, with repeated legs folded together.
+
+    Extraction numbers the drawn core's devices, so these fold by model and size."""
     path = name.split(".")
     instances = [part for part in path if part.startswith("x")]
     if not instances:
         return name
+    if drawn and "xcore" in instances[:3] and instances[0] == "xdut" and instances[1] == "xcsa":
+        device = instances[instances.index("xcore") + 1] if len(instances) > 3 else ""
+        if device in drawn:
+            return f"xdut.xcsa.xcore {drawn[device]}"
 
     # fold resistor legs and strings (xrf12, xrd3_h), keep transistor units by device
     last = instances[-1]
@@ -76,7 +95,7 @@ def group(name):
     return ".".join(instances[:-1] + [last])
 
 
-def report(folder):
+def report(folder, drawn=None):
     log = (folder / "noise.log").read_text()
     devices = contributions(log)
     table = read_table(folder / "noise_pulse.txt")
@@ -87,7 +106,7 @@ def report(folder):
 
     groups = {}
     for name, value in devices.items():
-        key = group(name)
+        key = group(name, drawn)
         groups[key] = groups.get(key, 0.0) + value ** 2
     spectrum = read_table(folder / "noise.txt")
     total = measure.integrated_rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
@@ -112,8 +131,9 @@ def main(argv=None):
     (folder / "noise.spice").write_text(deck(header(table[args.corner], root), args.extracted))
     print(f"running noise at {args.corner} in {folder}", flush=True)
     run_ngspice(folder, "noise.spice", "noise.log")
+    drawn = extracted_devices(cell_file("csa_core", True).read_text()) if args.extracted else None
     try:
-        rows, total = report(folder)
+        rows, total = report(folder, drawn)
     except (measure.MeasureError, OSError, ValueError) as error:
         raise SystemExit(f"noise report: {error}")
 

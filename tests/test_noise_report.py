@@ -3,6 +3,7 @@
 import pytest
 
 from nephos import measure
+from nephos import noise_report
 from nephos.noise_report import contributions, group
 
 LOG = """
@@ -38,3 +39,14 @@ def test_contributions_refuse_log_without_summary():
 ])
 def test_group_folds_legs_and_keeps_devices_apart(name, expected):
     assert group(name) == expected
+
+
+def test_extracted_devices_fold_by_model_and_size():
+    text = (".subckt csa_core in xf vss\n"
+            "X0 fold in vdd vdd sky130_fd_pr__pfet_01v8 ad=2.9 pd=20.29 w=20 l=0.5\n"
+            "X2 xf net_1 vss sky130_fd_pr__res_high_po_0p35 l=200\n.ends\n")
+    drawn = noise_report.extracted_devices(text)
+    assert drawn == {"x0": "pfet_01v8 w=20 l=0.5", "x2": "res_high_po_0p35 l=200"}
+    assert noise_report.group("r.xdut.xcsa.xcore.x2.xr_body", drawn) == "xdut.xcsa.xcore res_high_po_0p35 l=200"
+    assert noise_report.group("m.xdut.xcsa.xcore.x0.msky130_fd_pr__pfet_01v8", drawn) == "xdut.xcsa.xcore pfet_01v8 w=20 l=0.5"
+    assert noise_report.group("m.xdut.xint1.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt", drawn) == "xdut.xint1.xcore.xm*"
