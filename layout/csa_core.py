@@ -57,12 +57,14 @@ def draw(lib):
     cap, cap_pins = capacitors.draw(lib)
     (_, _), (mos_width, mos_height) = mos.bounding_box()
     (_, _), (res_width, _) = res.bounding_box()
+    (_, _), (cap_width, _) = cap.bounding_box()
     channel = 2 * CHANNEL_MARGIN + TRACK_PITCH * (len(TRACKS) - 1) + TRACK_WIDTH
     upper_y = mos_height + channel
 
-    # slide the passives along the rows until no two stubs of different nets meet
+    # slide the passives out from the centre until no two stubs of different nets meet
+    middle = (mos_width - res_width - PASSIVE_GAP - cap_width) / 2
     for step in range(400):
-        res_x = snap(40 + 0.5 * step)
+        res_x = snap(middle + 0.5 * ((step + 1) // 2) * (-1) ** step)
         cap_x = snap(res_x + res_width + PASSIVE_GAP)
         upper = moved(res_pins, res_x, upper_y)
         for net, shapes in moved(cap_pins, cap_x, upper_y).items():
