@@ -4,7 +4,8 @@ Changes to the channel plan
 The channel follows the plan of the architecture document (blocks, ports and
 signal path), with the changes below. Each was made because a testbench missed a
 limit, and the note named beside it gives the failing figure. The figures here
-come from ``signoff sim`` runs of the testbenches on the schematic at each corner.
+come from ``signoff sim`` runs of the testbenches at each corner, on the
+schematic until the core was drawn and with the drawn core as extracted since.
 
 Shaping time constant
 ---------------------
@@ -16,6 +17,13 @@ tau is now 0.371 us and the integrator gain g is 2.172, which give 1.94 us and
 19.7 mV/fC at tt (note ``channel-peaking-and-gain``). The tt point balances the
 margins of the slow and fast corners, for peaking (2.50 us at ss_hot, 1.46 us
 at ff_cold) and for gain (17.49 and 22.43 mV/fC).
+
+The extracted core then gave 17.05 mV/fC at ss_cold, 0.3% inside the limit,
+because its in-to-xf coupling adds to Cf and its Rf line wiring is lighter
+than the schematic's estimate. The trim leg of Ri was lengthened so that g is
+2.183, and Ci was made smaller so that tau is 0.367 us. On the extracted core
+this gives 1.94 us and 19.75 mV/fC at tt, 1.461 to 2.499 us and 17.55 to
+22.33 mV/fC over the corners (note ``csa_core-extracted-gain``).
 
 Shaper impedance
 ----------------
@@ -35,10 +43,10 @@ impedance was scaled by 0.6 instead (note ``channel-noise-ss-hot``).
      - 45 kOhm, three 15 kOhm legs (w 0.69 um)
    * - Ri
      - about 160 kOhm
-     - 97.7 kOhm, six legs and a trim leg
+     - 98.2 kOhm, six legs and a trim leg
    * - Ci
      - about 2.9 pF
-     - 3.80 pF
+     - 3.73 pF
    * - Rpz
      - about 170 kOhm
      - 127.9 kOhm, eight legs and a half leg
@@ -85,6 +93,48 @@ Charge amplifier
 - The PMOS mirror gates (load, follower sources, dummy) are filtered by 4 MOhm
   and 5 pF (note ``csa_pz-bias-noise``).
 
+Drawn core
+----------
+
+The charge amplifier is split as the plan allows. The drawn leaf csa_core
+holds the signal path and every matched device, and has no wire loads. The
+schematic leaf csa_bias holds the bias network and the reference divider with
+their wire loads, and csa_pz joins the two, closing the ``x`` and ``xd`` port
+pairs with 5 fF and 3 fF of estimated wire.
+
+The layout is 395 by 278 um (0.11 mm2), larger than the plan's 0.06 mm2. The
+sink row is one row of 24 fingers of 16 um length and sets the width at
+391 um. The MIM array is 114 um square rather than 107 um, because plates of
+different nets must stay 1.2 um apart and the tab of Cf must keep 1.34 um
+from the next top plate. The extracted wiring stays inside the plan's budget
+(``make extract``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - budget
+     - extracted
+   * - ``in``
+     - 300 fF
+     - 106 fF
+   * - ``x`` (both ports)
+     - 100 fF
+     - 81 fF
+   * - ``fold``
+     - 100 fF
+     - 71 fF
+   * - dummy's ``foldd``
+     - 10 fF
+     - 6.6 fF
+   * - Rf line, 39 inner nodes
+     - 56 fF
+     - 29 fF
+
+To stay inside these, the folding nodes' drains are contacted over 2 um
+only (note ``csa_core-fold-wiring``), and each MIM unit reaches its top plate
+through four small met4 pads (note ``csa_core-mim-top-metal``).
+
 Budgets as simulated
 --------------------
 
@@ -96,7 +146,7 @@ Budgets as simulated
      - now, from the testbenches
    * - ENC at ss_hot
      - 373 e-
-     - 388 e- (Rf 306 e-, input 130 e-, sink 98 e-)
+     - 389 e- on the extracted core (Rf 306 e-, input 132 e-, sink 99 e-)
    * - power at tt
      - 1.24 mW
      - 1.22 mW

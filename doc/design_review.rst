@@ -193,3 +193,70 @@ below.
      - The project row stays at 80 dB and is listed as open, with its best
        figure.
      - csa_loop testbench and the linearity testbench at every corner.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The sections of the plan on the drawn core and the model were reviewed with
+the specification, the plan, the built cells and the sign-off command's help.
+The reviewer worked from the kit's model files, Magic's technology file and a
+numeric RC ladder of the 40 Rf legs, and simulated no circuit. Unless a row
+says otherwise, its figures come from ``make signoff`` with the drawn core
+simulated as extracted, on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - E1
+     - An n-well under Rf tied to ``x`` moves the line's capacitance into the
+       feedback. The decay stretches from 1.47 to 2.91 us and the gain falls
+       to about 13 mV/fC, and restoring it with g breaks the noise row.
+     - blocks rows
+     - The Rf legs lie on field oxide over the substrate, inside a
+       substrate-contact ring at vss, and the resistor piece has no n-well.
+     - LVS of csa_core in signoff/csa_pz.toml, which compares each Rf leg with
+       its body on vss. Conversion gain and noise rows on the extracted core:
+       17.55 to 22.33 mV/fC and 389.2 e- at ss_hot.
+   * - E2
+     - A tanh limit fitted to each integrator's clipping level bends the
+       model's 20 fC peak by about 7%, and the follower's output resistance
+       moves the peak by about 2% without being a model parameter.
+     - blocks model_agreement
+     - Waits for the Verilog-A model, which must clip hard outside about
+       0.5 V and carry the follower's output resistance.
+     - None yet. The model bench is an open item (verilog_a_model,
+       nephos:spec:model_agreement in signoff/pending).
+   * - E3
+     - The pulse testbench probed 29 devices by their schematic paths, which
+       the extraction renumbers, so six rows would fail on the extracted core.
+     - blocks six rows
+     - Judged testbenches probe nets only. The device printout moved to
+       benches/oppoint.spice, which no row reads and which ``make oppoint``
+       runs with ``signoff sim --schematic``. The startup testbench still
+       probes the bias diode, because the bias cell stays schematic.
+     - Pulse testbench at every corner on the extracted core, through
+       ``make signoff``: every pulse row is met.
+   * - E4
+     - The dummy's folding node has only 60 to 70 fF of its own, so each
+       10 fF of wiring costs about 2 degrees of the dummy's phase margin.
+     - degrades a margin
+     - The dummy's input, sink and cascode units are stacked at the centre of
+       their rows and joined by one short wire. ``make extract`` gives 6.6 fF
+       on ``foldd`` against the budget of 10 fF.
+     - dummy_loop testbench at every corner on the extracted core: 51.9
+       degrees at ff_hot, the same as on the schematic (51.6 degrees before
+       the retune).
+   * - E5
+     - The plan counted about 80 simulations and 7 minutes, while the
+       configuration runs about 215, and the model bench will add block runs
+       and a model sweep at each corner.
+     - budget error
+     - The CI time is measured on a clean clone and given in the README.
+     - ``bash .ci/run`` in a fresh clone with an empty HOME (README, section
+       Continuous integration).
