@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, CAPM, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, box, label, snap
+from .kit import BOUNDARY, CAPM, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
 
 
 # array of equal units
@@ -209,18 +209,10 @@ def draw(lib, labels=False):
     box(top, BOUNDARY, 0, 0, width, height)
 
     if labels:
-        for net, rectangles in pins.items():
-            x0, y0, x1, y1 = rectangles[0]
-            label(top, net, x0, y0, x1, y1)
+        label_pins(top, pins)
 
     return top, pins
 
 
 if __name__ == "__main__":
-    library = gdstk.Library()
-    cell, pins = draw(library, labels=True)
-    library.write_gds(sys.argv[1])
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"csa_cap {x1 - x0:.3f} x {y1 - y0:.3f} um")
-    for net, rectangles in pins.items():
-        print(net, rectangles)
+    write_piece(draw, sys.argv[1:])

@@ -42,3 +42,22 @@ def box(cell, layer, x0, y0, x1, y1):
 def label(cell, net, x0, y0, x1, y1):
     box(cell, MET2_PIN, x0, y0, x1, y1)
     cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+
+
+# Label the first pin of every net
+def label_pins(cell, pins):
+    for net, shapes in pins.items():
+        label(cell, net, *shapes[0])
+
+
+# Write one piece alone, labelled, for its own DRC and LVS
+def write_piece(draw, argv):
+    if len(argv) != 1:
+        raise SystemExit("usage: python -m layout.PIECE OUT.gds")
+    library = gdstk.Library()
+    cell, pins = draw(library, labels=True)
+    library.write_gds(argv[0])
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {cell.name} to {argv[0]}, {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    for net, shapes in pins.items():
+        print(net, shapes)

@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, LI, LICON, MCON, MET1, MET2, NPC, POLY, POLY_RES, PSDM, RPM, TAP, VIA1, box, label, snap
+from .kit import BOUNDARY, LI, LICON, MCON, MET1, MET2, NPC, POLY, POLY_RES, PSDM, RPM, TAP, VIA1, box, label_pins, snap, write_piece
 
 
 # heads, straps and ring
@@ -170,16 +170,10 @@ def draw(lib, labels=False):
 
     # label the pins
     if labels:
-        for net, shapes in pins.items():
-            x0, y0, x1, y1 = shapes[0]
-            label(cell, net, x0, y0, x1, y1)
-
+        label_pins(cell, pins)
 
     return cell, pins
 
 
 if __name__ == "__main__":
-    library = gdstk.Library()
-    top, _ = draw(library, labels=True)
-    library.write_gds(sys.argv[1])
-    print(f"wrote {top.name} to {sys.argv[1]}")
+    write_piece(draw, sys.argv[1:])

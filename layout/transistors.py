@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, label, snap
+from .kit import BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
 
 
 # device rules
@@ -371,18 +371,10 @@ def draw(lib, labels=False):
 
     box(cell, BOUNDARY, 0, 0, sink_right + EDGE, HEIGHT)
     if labels:
-        for net, rectangles in pins.items():
-            x0, y0, x1, y1 = rectangles[0]
-            label(cell, net, x0, y0, x1, y1)
+        label_pins(cell, pins)
 
     return cell, pins
 
 
 if __name__ == "__main__":
-    library = gdstk.Library()
-    cell, pins = draw(library, labels=True)
-    library.write_gds(sys.argv[1])
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"csa_mos {x1 - x0:.3f} x {y1 - y0:.3f} um")
-    for net, rectangles in pins.items():
-        print(net, rectangles)
+    write_piece(draw, sys.argv[1:])
