@@ -29,22 +29,22 @@ Schematic
 
 .. begin schematic
 
-Made by ``make crossings VIEW=schematic`` on 2026-12-24.
+Made by ``make crossings VIEW=schematic`` on 2026-12-25.
 
-============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ===================================================
+============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ============
 crossing       peak (mV) peaking (us) undershoot (%) swing (mV) INL (% FS) ENC (e-) baseline (mV) power (mW) CSA PM (deg) CSA A0 (dB) dummy PM (deg) int. PM (deg) bias (uA) settle (us) rows missed
-============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ===================================================
-ss_cold_1v9    348.6     2.378        0.00           348.6      0.013      327.2    no figure     no figure  75.2         82.3        68.3           90.6          3.90      203         baseline (mV) not measured, power (mW) not measured
-ff_hot_1v7     429.2     1.536        0.00           429.2      0.036      381.4    no figure     no figure  68.5         67.3        46.2           75.7          7.21      93          baseline (mV) not measured, power (mW) not measured
-ss_rclow_cold  431.1     1.408        0.00           431.0      0.046      301.9    no figure     no figure  73.4         74.3        52.0           80.6          5.74      130         baseline (mV) not measured, power (mW) not measured
-ss_rclow_hot   428.3     1.473        0.00           428.3      0.098      362.2    no figure     no figure  66.5         70.0        45.5           78.8          7.59      119         baseline (mV) not measured, power (mW) not measured
-ff_rchigh_cold 349.1     2.469        0.00           349.0      0.010      324.2    no figure     no figure  73.3         86.6        67.8           87.0          3.74      223         baseline (mV) not measured, power (mW) not measured
-ff_rchigh_hot  348.3     2.570        0.00           348.3      0.056      381.2    no figure     no figure  69.9         85.1        63.7           85.8          4.85      193         baseline (mV) not measured, power (mW) not measured
-sf_cold        381.0     1.924        0.00           381.0      0.228      315.6    no figure     no figure  89.2         63.0        68.6           86.3          4.48      181         baseline (mV) not measured, power (mW) not measured
-sf_hot         387.2     1.989        0.00           387.2      0.036      368.3    no figure     no figure  73.3         78.0        61.9           84.6          5.86      167         baseline (mV) not measured, power (mW) not measured
-fs_cold        386.6     1.885        0.00           386.6      0.151      312.5    no figure     no figure  62.8         84.3        51.0           80.7          4.55      136         baseline (mV) not measured, power (mW) not measured
-fs_hot         383.7     1.978        0.00           383.7      0.106      376.2    no figure     no figure  63.4         73.9        47.5           80.1          5.94      73          baseline (mV) not measured, power (mW) not measured
-============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ===================================================
+============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ============
+ss_cold_1v9    359.0     2.362        0.00           358.9      0.014      326.2    63.8          0.973      75.2         82.3        68.3           90.8          3.90      205         none
+ff_hot_1v7     442.0     1.525        0.00           442.0      0.036      380.6    -43.2         1.562      68.5         67.3        46.2           75.9          7.21      95          none
+ss_rclow_cold  444.0     1.398        0.00           443.9      0.044      301.1    55.1          1.251      73.4         74.3        52.0           80.8          5.74      131         peaking_time
+ss_rclow_hot   441.1     1.462        0.00           441.1      0.098      361.3    47.0          1.656      66.5         70.0        45.5           79.0          7.59      121         none
+ff_rchigh_cold 359.4     2.452        0.00           359.4      0.009      323.2    48.6          0.940      73.3         86.6        67.8           87.2          3.74      226         none
+ff_rchigh_hot  358.6     2.552        0.00           358.6      0.056      380.0    41.0          1.244      69.9         85.1        63.7           86.0          4.85      195         none
+sf_cold        392.3     1.911        0.00           392.3      0.232      314.6    61.9          1.033      89.2         63.0        68.6           86.5          4.48      184         none
+sf_hot         398.8     1.976        0.00           398.8      0.036      367.2    53.3          1.381      73.3         78.0        61.9           84.8          5.86      169         none
+fs_cold        398.1     1.872        0.00           398.1      0.149      311.6    41.4          1.087      62.8         84.3        51.0           80.9          4.55      139         none
+fs_hot         395.1     1.964        0.00           395.1      0.107      375.1    -41.9         1.419      63.4         73.9        47.5           80.3          5.94      75          none
+============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ============
 
 .. end schematic
 
