@@ -6,8 +6,10 @@ resistors and capacitors follow the transistors. The crossings below are the oth
 combinations that the specification's ranges allow. Each channel testbench is run once
 at each crossing by ``make crossings``, which calls ``signoff sim`` with the
 configuration benches/crossings.toml and collects the figures and the verdicts that it
-prints. The baseline is the mean plus 3 sigma of 30 mismatch samples. Stretch rows are
-not listed as misses. These runs are not part of CI.
+prints. The baseline is the mean plus 3 sigma of 30 mismatch samples. The rows that
+the specification gives at typical only (power and the typical output peak) and the
+stretch rows are not listed as misses, but their figures are printed. These runs are
+not part of CI.
 
 =============== ======= ===== ==== =================
 crossing        process vdd   temp resistors and MIM
@@ -26,6 +28,12 @@ fs_hot          fs      1.8 V 85   typical
 
 Schematic
 ---------
+
+The drawn leaf's schematic has no wire loads, because LVS refuses them, so this view
+is the channel without the core's wiring. Its only miss is the peaking time at
+ss_rclow_cold, 1.398 us against 1.4 us. With the core as extracted the same crossing
+gives 1.417 us, and ss_rclow_cold is now a corner of the channel's own sign-off
+(signoff/nephos.toml), so every row is held there in CI.
 
 .. begin schematic
 
@@ -50,6 +58,13 @@ fs_hot         395.1     1.964        0.00           395.1      0.107      375.1
 
 Extracted core
 --------------
+
+No row is missed with the drawn core as extracted. The thinnest margins are the
+peaking time at both ends (ss_rclow_cold and ff_rchigh_hot), where the spread of the
+resistors and MIM over the crossings uses almost the whole window, and the dummy's
+phase margin at ss_rclow_hot and ff_hot_1v7. The idle power exceeds 1.4 mW at the
+hot crossings with a high supply or fast transistors, and the specification gives
+power at typical only.
 
 .. begin extracted
 
