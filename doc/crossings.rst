@@ -32,7 +32,7 @@ Schematic
 The drawn leaf's schematic has no wire loads, because LVS refuses them, so this view
 is the channel without the core's wiring. Its only miss is the peaking time at
 ss_rclow_cold, 1.398 us against 1.4 us. With the core as extracted the same crossing
-gives 1.417 us, and ss_rclow_cold is now a corner of the channel's own sign-off
+gives 1.416 us, and ss_rclow_cold is now a corner of the channel's own sign-off
 (signoff/nephos.toml), so every row is held there in CI.
 
 .. begin schematic
@@ -73,16 +73,16 @@ Made by ``make crossings`` on 2026-12-25.
 ============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ===========
 crossing       peak (mV) peaking (us) undershoot (%) swing (mV) INL (% FS) ENC (e-) baseline (mV) power (mW) CSA PM (deg) CSA A0 (dB) dummy PM (deg) int. PM (deg) bias (uA) settle (us) rows missed
 ============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ===========
-ss_cold_1v9    354.9     2.388        0.00           354.9      0.014      329.4    71.1          0.972      74.8         82.3        67.7           90.8          3.90      208         none
-ff_hot_1v7     436.3     1.546        0.00           436.3      0.034      384.5    -63.7         1.563      69.5         67.3        46.6           75.9          7.21      97          none
-ss_rclow_cold  438.2     1.417        0.00           438.2      0.034      304.4    62.8          1.250      73.5         74.3        51.9           80.8          5.74      133         none
-ss_rclow_hot   435.5     1.482        0.00           435.5      0.088      365.2    55.4          1.655      67.3         70.0        45.8           79.0          7.59      123         none
-ff_rchigh_cold 355.4     2.478        0.00           355.4      0.008      326.3    56.5          0.941      73.0         86.6        67.3           87.2          3.74      228         none
-ff_rchigh_hot  354.8     2.579        0.00           354.8      0.051      383.6    -57.0         1.245      69.8         85.1        63.2           86.0          4.85      198         none
-sf_cold        387.1     1.934        0.00           387.1      0.240      317.9    69.2          1.034      89.0         63.0        67.9           86.5          4.48      186         none
-sf_hot         394.0     1.999        0.00           394.0      0.032      370.9    61.1          1.382      73.1         78.0        61.5           84.8          5.86      172         none
-fs_cold        393.7     1.894        0.00           393.7      0.131      314.8    -55.2         1.086      63.5         84.4        51.1           80.9          4.55      141         none
-fs_hot         390.5     1.988        0.00           390.5      0.101      378.9    -61.8         1.419      64.3         74.0        47.9           80.3          5.94      79          none
+ss_cold_1v9    354.9     2.387        0.00           354.9      0.014      329.4    68.7          0.972      74.9         82.3        67.7           90.8          3.90      207         none
+ff_hot_1v7     436.3     1.546        0.00           436.3      0.034      384.4    -61.2         1.563      69.6         67.3        46.7           75.9          7.21      97          none
+ss_rclow_cold  438.2     1.416        0.00           438.2      0.034      304.3    60.6          1.250      73.6         74.3        51.9           80.8          5.74      133         none
+ss_rclow_hot   435.5     1.482        0.00           435.5      0.088      365.1    53.2          1.655      67.4         70.0        45.9           79.0          7.59      123         none
+ff_rchigh_cold 355.4     2.478        0.00           355.4      0.008      326.2    53.8          0.941      73.1         86.6        67.3           87.2          3.74      228         none
+ff_rchigh_hot  354.7     2.578        0.00           354.7      0.051      383.6    -55.1         1.245      69.9         85.1        63.3           86.0          4.85      198         none
+sf_cold        387.1     1.933        0.00           387.1      0.240      317.8    66.9          1.034      89.0         63.0        67.9           86.5          4.48      186         none
+sf_hot         393.9     1.999        0.00           393.9      0.032      370.9    59.0          1.382      73.2         78.0        61.5           84.8          5.86      172         none
+fs_cold        393.7     1.894        0.00           393.7      0.130      314.8    -53.1         1.086      63.6         84.4        51.1           80.9          4.55      141         none
+fs_hot         390.5     1.988        0.00           390.5      0.100      378.9    -59.6         1.419      64.5         74.0        47.9           80.3          5.94      79          none
 ============== ========= ============ ============== ========== ========== ======== ============= ========== ============ =========== ============== ============= ========= =========== ===========
 
 .. end extracted
