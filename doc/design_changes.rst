@@ -135,6 +135,13 @@ To stay inside these, the folding nodes' drains are contacted over 2 um
 only (note ``csa_core-fold-wiring``), and each MIM unit reaches its top plate
 through four small met4 pads (note ``csa_core-mim-top-metal``).
 
+Integrator currents
+-------------------
+
+All four integrators are the same cell. Each has a 34 uA tail (17 uA a side)
+and an 18 uA output stage, with about 7 uA of bias, where the plan's power
+table had given integrators 3 and 4 less current.
+
 Budgets as simulated
 --------------------
 
@@ -146,7 +153,10 @@ Budgets as simulated
      - now, from the testbenches
    * - ENC at ss_hot
      - 373 e-
-     - 389 e- on the extracted core (Rf 306 e-, input 132 e-, sink 99 e-)
+     - 389 e- on the extracted core: Rf 306 e-, input 132 e-, sinks 99 e-,
+       integrator 1's Ri 63 e- and its transistors 60 e-, the ``ref1``
+       divider strings 42 and 31 e-, the sink-gate filter resistors 42 e-
+       (``make noise-breakdown CORNER=ss_hot``)
    * - power at tt
      - 1.24 mW
      - 1.22 mW

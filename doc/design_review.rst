@@ -250,13 +250,93 @@ simulated as extracted, on 2026-12-24.
        their rows and joined by one short wire. ``make extract`` gives 6.6 fF
        on ``foldd`` against the budget of 10 fF.
      - dummy_loop testbench at every corner on the extracted core: 51.9
-       degrees at ff_hot, the same as on the schematic (51.6 degrees before
-       the retune).
+       degrees at ff_hot, against 51.6 degrees on the schematic with
+       estimated wire loads. At the crossings the margin is 45.9 degrees at
+       ss_rclow_hot (doc/crossings.rst).
    * - E5
      - The plan counted about 80 simulations and 7 minutes, while the
        configuration runs about 215, and the model bench will add block runs
        and a model sweep at each corner.
      - budget error
      - The CI time is measured on a clean clone and given in the README.
-     - ``bash .ci/run`` in a fresh clone with an empty HOME (README, section
+     - ``bash .ci/run`` in a fresh clone with an empty HOME: 324 s on 8 cores,
+       about 300 simulations with the sixth corner (README, section
        Continuous integration).
+
+Review of the plan with the drawn core
+--------------------------------------
+
+The changed plan (the channel plan with ``design_changes.rst``, including the
+drawn core and the retune of g and tau) was reviewed again, with only the
+specification and the changed plan as input. The reviewer used hand
+calculation, single-device operating points and noise runs of kit devices, and
+a numeric model of the Rf line and the CR-RC^4 chain with ideal amplifiers, and
+simulated no channel or block. Its cases, and what the channel gave for each,
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - outcome
+     - test or run that covers it
+   * - C1
+     - The res_high_po width moves with the transistor corner, so pairing the
+       passives against the transistors widens the tau spread. The reviewer
+       estimated 2.59 us with ff transistors and high passives at 85 C, and
+       1.41 us with ss transistors and low passives at -20 C, about 0.5%
+       inside each end of the window.
+     - degrades a margin
+     - Confirmed by simulation: 2.578 us at ff_rchigh_hot (1.9 V) and
+       1.416 us at ss_rclow_cold with the core as extracted, and 1.398 us
+       at ss_rclow_cold on the schematic. ss_rclow_cold is now a corner of
+       the channel's sign-off. Wider shaper legs (w 1.41 um), which would
+       halve the width term, were not tried. The reviewer's case at 1.7 V
+       with high passives was not run as a crossing.
+     - ``make crossings`` (doc/crossings.rst), and every row at the corner
+       ss_rclow_cold in ``make signoff``.
+   * - C2
+     - The fold drains of the sink row are contacted over 2 um only. The
+       diffusion resistance of the 0.29 um strips (about 120 Ohm/sq) drops
+       14 to 21 mV of the sink's VDS with the contact at the centre of the
+       finger, and the capacitance-only extraction does not show it.
+     - degrades a margin
+     - The sink contacts sit at the centre of the 14.4 um fingers. On the
+       schematic at ss_rclow_cold the sink keeps 133 mV above VDSAT and the
+       cascode 70 mV, so about 110 mV remain after the drop. The drop itself
+       is not simulated. The CSA open-loop gain there is 74.3 dB, which the
+       open project row lists.
+     - ``make oppoint CORNER=ss_rclow_cold`` and the csa_loop testbench at
+       ss_rclow_cold.
+   * - C3
+     - The plan's noise budget leaves out the sink-gate filter resistor (a
+       parallel source of about 46 to 55 e-), and underrates the ``ref1``
+       divider (48 to 57 e-) and the integrator input pairs (78 to 114 e-).
+       Recomputed, the total is 373 to 383 e-, which matches the 389 e-
+       simulated.
+     - budget error
+     - The budget in ``design_changes.rst`` now lists the simulated sources
+       at ss_hot. The margin is 11 e- (2.8%).
+     - ``make noise-breakdown CORNER=ss_hot`` and the noise testbench at
+       ss_hot.
+   * - C4
+     - The plan's power table gives integrators 3 and 4 less current than
+       integrators 1 and 2, but all four cells are identical. Four cells at
+       the plan's larger currents would draw 1.395 mW.
+     - budget error
+     - The built cells are identical, with a 34 uA tail and an 18 uA output
+       stage each, and the channel draws 1.219 mW at tt.
+       ``design_changes.rst`` states the built currents.
+     - Power testbench at tt.
+
+The reviewer also checked and found sound: the gain window after the retune
+and over the crossings; the stage swing and the headroom at 1.7 V; the
+undershoot with Rpz on w 0.69 um legs (at most 0.14%); the baseline weights and
+its 3 sigma; the ``ref1`` Thevenin resistance over the crossings (at most
+18.7 kOhm); ss_hot as the noise corner; the extraction budget (0.6 e- from the
+106 fF at ``in``); the effect of 78.5 dB of open-loop gain on linearity; the
+follower's nonlinearity; the eight-section model line; and the CPU time of the
+sign-off.
