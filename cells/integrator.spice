@@ -58,8 +58,8 @@ xri4 ri3 ri4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xri5 ri4 ri5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xri6 ri5 ri6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xritrim ri6 o vss sky130_fd_pr__res_high_po w=0.69 l=16.37
-* 3.73 pF, tau = Ri*Ci = 0.367 us with Ri 98.2 kOhm
-xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.06 l=43.06
+* 3.71 pF, tau = Ri*Ci = 0.364 us with Ri 98.2 kOhm
+xci vm o sky130_fd_pr__cap_mim_m3_1 w=42.91 l=42.91
 
 * wire loads
 cw_vm vm vss 10f  $ wire estimate
