@@ -29,7 +29,7 @@ def pulse_corners(runs, target):
     axes.set_xlim(-1, 12)
     axes.set_xlabel("time from charge arrival (us)")
     axes.set_ylabel("output less baseline (mV)")
-    axes.set_title("20 fC at 10 pF, transistor channel", fontsize=10)
+    axes.set_title("20 fC at 10 pF, transistor channel with the core extracted", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
