@@ -21,9 +21,13 @@ at ff_cold) and for gain (17.49 and 22.43 mV/fC).
 The extracted core then gave 17.05 mV/fC at ss_cold, 0.3% inside the limit,
 because its in-to-xf coupling adds to Cf and its Rf line wiring is lighter
 than the schematic's estimate. The trim leg of Ri was lengthened so that g is
-2.183, and Ci was made smaller so that tau is 0.367 us. On the extracted core
-this gives 1.94 us and 19.75 mV/fC at tt, 1.461 to 2.499 us and 17.55 to
-22.33 mV/fC over the corners (note ``csa_core-extracted-gain``).
+2.183, and Ci was made smaller so that tau is 0.367 us (note
+``csa_core-extracted-gain``). The crossings of passives against transistors
+then peaked at 1.416 and 2.596 us, so Ci was made smaller again, to a tau of
+0.364 us, which balances them at 1.410 and 2.585 us (note
+``channel-crossing-peaking``). On the extracted core the channel gives
+1.93 us and 19.84 mV/fC at tt, and 17.60 to 22.43 mV/fC over the seven
+corners of the sign-off.
 
 Shaper impedance
 ----------------
@@ -46,7 +50,7 @@ impedance was scaled by 0.6 instead (note ``channel-noise-ss-hot``).
      - 98.2 kOhm, six legs and a trim leg
    * - Ci
      - about 2.9 pF
-     - 3.73 pF
+     - 3.71 pF
    * - Rpz
      - about 170 kOhm
      - 127.9 kOhm, eight legs and a half leg
@@ -153,7 +157,7 @@ Budgets as simulated
      - now, from the testbenches
    * - ENC at ss_hot
      - 373 e-
-     - 389 e- on the extracted core: Rf 306 e-, input 132 e-, sinks 99 e-,
+     - 389 e- on the extracted core: Rf 305 e-, input 132 e-, sinks 99 e-,
        integrator 1's Ri 63 e- and its transistors 60 e-, the ``ref1``
        divider strings 42 and 31 e-, the sink-gate filter resistors 42 e-
        (``make noise-breakdown CORNER=ss_hot``)

@@ -222,7 +222,7 @@ simulated as extracted, on 2026-12-24.
        substrate-contact ring at vss, and the resistor piece has no n-well.
      - LVS of csa_core in signoff/csa_pz.toml, which compares each Rf leg with
        its body on vss. Conversion gain and noise rows on the extracted core:
-       17.55 to 22.33 mV/fC and 389.2 e- at ss_hot.
+       17.60 to 22.43 mV/fC, and 388.7 e- at ss_hot.
    * - E2
      - A tanh limit fitted to each integrator's clipping level bends the
        model's 20 fC peak by about 7%, and the follower's output resistance
@@ -251,17 +251,17 @@ simulated as extracted, on 2026-12-24.
        on ``foldd`` against the budget of 10 fF.
      - dummy_loop testbench at every corner on the extracted core: 51.9
        degrees at ff_hot, against 51.6 degrees on the schematic with
-       estimated wire loads. At the crossings the margin is 45.9 degrees at
-       ss_rclow_hot (doc/crossings.rst).
+       estimated wire loads, and 50.9 degrees at ff_rchigh_hot_1v7. At the
+       crossings the margin is 45.9 degrees at ss_rclow_hot
+       (doc/crossings.rst).
    * - E5
      - The plan counted about 80 simulations and 7 minutes, while the
        configuration runs about 215, and the model bench will add block runs
        and a model sweep at each corner.
      - budget error
      - The CI time is measured on a clean clone and given in the README.
-     - ``bash .ci/run`` in a fresh clone with an empty HOME: 324 s on 8 cores,
-       about 300 simulations with the sixth corner (README, section
-       Continuous integration).
+     - ``bash .ci/run`` in a fresh clone with an empty HOME: 213 s on 8 cores
+       with seven corners (README, section Continuous integration).
 
 Review of the plan with the drawn core
 --------------------------------------
@@ -290,21 +290,22 @@ are below.
        1.41 us with ss transistors and low passives at -20 C, about 0.5%
        inside each end of the window.
      - degrades a margin
-     - Confirmed by simulation: 2.578 us at ff_rchigh_hot (1.9 V) and
-       1.416 us at ss_rclow_cold with the core as extracted, and 1.398 us
-       at ss_rclow_cold on the schematic. ss_rclow_cold is now a corner of
-       the channel's sign-off. Wider shaper legs (w 1.41 um), which would
-       halve the width term, were not tried. The reviewer's case at 1.7 V
-       with high passives was not run as a crossing.
-     - ``make crossings`` (doc/crossings.rst), and every row at the corner
-       ss_rclow_cold in ``make signoff``.
+     - Confirmed by simulation with the core as extracted: 2.596 us with ff
+       transistors, high passives, 85 C and 1.7 V, and 1.416 us with ss
+       transistors, low passives and -20 C. Ci was reduced to balance the
+       two ends at 2.585 and 1.410 us, and both crossings are now corners of
+       the channel's sign-off (ff_rchigh_hot_1v7 and ss_rclow_cold). Wider
+       shaper legs (w 1.41 um), which would halve the width term, were not
+       tried.
+     - ``make crossings`` (doc/crossings.rst), and every row at both
+       corners in ``make signoff``.
    * - C2
      - The fold drains of the sink row are contacted over 2 um only. The
        diffusion resistance of the 0.29 um strips (about 120 Ohm/sq) drops
        14 to 21 mV of the sink's VDS with the contact at the centre of the
        finger, and the capacitance-only extraction does not show it.
      - degrades a margin
-     - The sink contacts sit at the centre of the 14.4 um fingers. On the
+     - The sink contacts sit near the centre of the 14.4 um fingers. On the
        schematic at ss_rclow_cold the sink keeps 133 mV above VDSAT and the
        cascode 70 mV, so about 110 mV remain after the drop. The drop itself
        is not simulated. The CSA open-loop gain there is 74.3 dB, which the
@@ -319,7 +320,8 @@ are below.
        simulated.
      - budget error
      - The budget in ``design_changes.rst`` now lists the simulated sources
-       at ss_hot. The margin is 11 e- (2.8%).
+       at ss_hot. The margin is 11 e- (2.8%), and 10.5 e- at
+       ff_rchigh_hot_1v7.
      - ``make noise-breakdown CORNER=ss_hot`` and the noise testbench at
        ss_hot.
    * - C4

@@ -12,23 +12,23 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 ## Results
 
-These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and signoff/nephos.toml, as CI runs it), in a clean clone of this repository on 2026-12-25. The drawn core csa_core is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics. The sign-off's own tables label the channel's rows "on the schematic", because that configuration is of kind models and only one of its cells is drawn. The run's netlists hold csa_core as Magic extracted it, and its notes name bias, integrator and csa_bias as the cells simulated from SPICE. Worst means the worst of the six corners: the five of the specification and the crossing ss_rclow_cold. The baseline rows use 30 mismatch samples at each corner.
+These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and signoff/nephos.toml, as CI runs it), in a clean clone of this repository on 2026-12-25. The drawn core csa_core is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics. The sign-off's own tables label the channel's rows "on the schematic", because that configuration is of kind models and only one of its cells is drawn. The run's netlists hold csa_core as Magic extracted it, and its notes name bias, integrator and csa_bias as the cells simulated from SPICE. Worst means the worst of seven corners: the five of the specification and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, where the peaking time is shortest and longest (doc/crossings.rst). The baseline rows use 30 mismatch samples at each corner.
 
 | row | limit | worst | where | unit |
 |---|---|---|---|---|
-| output peak, 20 fC | 340 to 460 | 351.0 to 446.6 | ss_cold, ff_cold | mV |
-| conversion gain | 17 to 23 | 17.55 to 22.33 | ss_cold, ff_cold | mV/fC |
-| peaking time | 1.4 to 2.6 | 1.416 to 2.498 | ss_rclow_cold, ss_hot | us |
-| integral nonlinearity | at most 1 | 0.094 | ff_hot | % FS |
-| equivalent noise charge | at most 400 | 389.2 | ss_hot | e- rms |
+| output peak, 20 fC | 340 to 460 | 351.9 to 448.7 | ff_rchigh_hot_1v7, ff_cold | mV |
+| conversion gain | 17 to 23 | 17.60 to 22.43 | ff_rchigh_hot_1v7, ff_cold | mV/fC |
+| peaking time | 1.4 to 2.6 | 1.410 to 2.585 | ss_rclow_cold, ff_rchigh_hot_1v7 | us |
+| integral nonlinearity | at most 1 | 0.094 | ff_rchigh_hot_1v7 | % FS |
+| equivalent noise charge | at most 400 | 389.5 | ff_rchigh_hot_1v7 (388.7 at ss_hot) | e- rms |
 | undershoot | at most 1 | 0.00 | every corner | % of peak |
 | baseline, mean and 3 sigma, tt | within 80 | 53.6 | tt | mV |
-| baseline, mean and 3 sigma, every corner (row of this project) | within 80 | 60.9 | ss_cold | mV |
+| baseline, mean and 3 sigma, five corners (row of this project) | within 80 | 60.9 | ss_cold | mV |
 | idle power | at most 1.4 | 1.219 | tt | mW |
-| largest stage swing | at most 500 | 446.6 | ff_cold | mV |
-| CSA phase margin | at least 45 | 65.7 | ss_hot | deg |
-| dummy phase margin | at least 45 | 51.9 | ff_hot | deg |
-| integrator phase margin, worst of four | at least 45 | 76.1 | ff_hot | deg |
+| largest stage swing | at most 500 | 448.7 | ff_cold | mV |
+| CSA phase margin | at least 45 | 63.8 | ff_rchigh_hot_1v7 | deg |
+| dummy phase margin | at least 45 | 50.9 | ff_rchigh_hot_1v7 | deg |
+| integrator phase margin, worst of four | at least 45 | 76.2 | ff_hot | deg |
 | bias current after power-up | at least 1 | 3.84 | ss_cold | uA |
 | settling after power-up | at most 500 | 273 | ss_cold | us |
 | drawn core's loop alone (signoff/csa_pz.toml) | at least 45 | 65.5 | ss_hot | deg |
@@ -37,11 +37,11 @@ These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and
 
 The drawn core alone (signoff/csa_pz.toml) passes DRC in KLayout and Magic with zero errors and matches its schematic in LVS. Its loop, broken at the `x` port pair with the 10 pF detector, its bias and the first integrator's input leg, keeps 65.5 to 71.9 degrees over the five corners on the extracted netlist.
 
-At tt the channel gives 394.9 mV (19.75 mV/fC), peaks at 1.937 us and has 341.2 e- of noise. The CSA open-loop gain is 78.5 dB at ss_cold, 79.1 dB at ss_hot and 74.3 dB at ss_rclow_cold. A 1 mV supply step reads as 10.19 to 10.31 fC at the input, because the input transistor's source is the vdd pin. The stretch rows read 389.2 e- against 250 e- (missed) and 0.094% against 0.5% (met).
+At tt the channel gives 396.7 mV (19.84 mV/fC), peaks at 1.929 us and has 340.8 e- of noise. The CSA open-loop gain is 78.5 dB at ss_cold, 79.1 dB at ss_hot, 74.3 dB at ss_rclow_cold and 75.3 dB at ff_rchigh_hot_1v7. A 1 mV supply step reads as 10.04 to 10.31 fC at the input, because the input transistor's source is the vdd pin. The stretch rows read 389.5 e- against 250 e- (missed) and 0.094% against 0.5% (met).
 
 ![Output for 20 fC at the five corners](doc/pulse_corners.png)
 
-The plot is drawn by `make plots` (nephos/plots.py) from the pulse runs of the last `make signoff`.
+The plot is drawn by `make plots` (nephos/plots.py) from the pulse runs of the last `make signoff`, here the clean-clone run named above.
 
 ![The drawn core](doc/csa_core_layout.png)
 
@@ -104,11 +104,11 @@ Every testbench is a plain ngspice deck under benches/ that includes cells/chann
 | `make plots` | the datasheet plot from the last sign-off |
 | `make test` | the tests of the project's own code |
 
-The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice with the same start-up lines as `signoff`. At ss_hot, with the core as extracted, `make noise-breakdown` gives 389.2 e- in total and the noise testbench under `signoff sim` gives 389.2 e- (runs of 2026-12-25). Rf gives 306 e-, the input transistor 132 e- and the folding sinks 99 e-.
+The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice with the same start-up lines as `signoff`. At ss_hot, with the core as extracted, `make noise-breakdown` gives 388.7 e- in total and the noise testbench under `signoff sim` gives 388.74 e- (runs of 2026-12-25). Rf gives 305 e-, the input transistor 132 e- and the folding sinks 99 e-.
 
 ## Continuous integration
 
-`bash .ci/run` in a fresh clone with an empty HOME took 324 s (5 min 24 s) on this machine's 8 cores on 2026-12-25, with 212 s in the channel's rows and 76 s in its planted start-up fault. The drawn core's configuration takes about 20 s. The clone had no shared lock beside it, so its lock check was not applicable there.
+`bash .ci/run` in a fresh clone with an empty HOME took 213 s (3 min 33 s) on this machine's 8 cores on 2026-12-25 (commit 7df18d4), with 143 s in the channel's rows and 43 s in its planted start-up fault. The drawn core's configuration took about 15 s. An earlier clean run of the same flow with six corners, while other simulations shared the machine, took 324 s.
 
 ## Design documents
 
@@ -119,4 +119,4 @@ The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice wit
 
 ## Open items
 
-The list that CI prints is signoff/pending. The charge amplifier's open-loop gain (a row of this project, 80 dB) reaches only 78.5 dB at ss_cold and 74.3 dB at ss_rclow_cold. The Verilog-A model with its model testbench and the planted model fault are not built yet.
+The list that CI prints is signoff/pending. The charge amplifier's open-loop gain (a row of this project, 80 dB) reaches only 78.5 dB at ss_cold, 79.1 dB at ss_hot, 74.3 dB at ss_rclow_cold and 75.3 dB at ff_rchigh_hot_1v7. The Verilog-A model with its model testbench and the planted model fault are not built yet.
