@@ -75,6 +75,11 @@ def parse(bench, text):
     return figures, verdicts
 
 
+def printed(bench, corner, text):
+    """Whether a run's printout holds the bench's figures at this corner."""
+    return re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}( mismatch)?:", text) is not None
+
+
 def run(bench, schematic, corner=None):
     command = ["signoff", "sim", CONFIG, bench] + (["--schematic"] if schematic else []) + (["--corner", corner] if corner else [])
     print("running", " ".join(command), flush=True)
@@ -119,7 +124,7 @@ def main(argv=None):
         for bench in BENCHES:
             # a bench whose rows name fewer corners runs at each crossing alone
             texts = [run(bench, args.schematic)]
-            texts += [run(bench, args.schematic, corner) for corner in names if f"{bench} {corner}" not in texts[0]]
+            texts += [run(bench, args.schematic, corner) for corner in names if not printed(bench, corner, texts[0])]
             found, judged = parse(bench, "\n".join(texts))
             figures[bench] = found
             for corner, rows in judged.items():

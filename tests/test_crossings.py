@@ -46,3 +46,11 @@ def test_table_lists_misses_and_absent_figures_but_not_stretch_rows():
     assert "noise_stretch" not in by_name["sf_cold"][-1]
     assert "ENC (e-) not measured" in by_name["ss_cold_1v9"][-1]
     assert by_name["ss_cold_1v9"][head.index("peak (mV)")] == "420.5"
+
+
+def test_printed_tells_a_corner_from_a_longer_name():
+    text = "pulse ff_rchigh_hot_1v7: peak_mv=350\nbaseline sf_hot mismatch: offset_mv=-1..2(sigma 1)\n"
+    assert crossings.printed("pulse", "ff_rchigh_hot_1v7", text)
+    assert not crossings.printed("pulse", "ff_rchigh_hot", text)
+    assert crossings.printed("baseline", "sf_hot", text)
+    assert not crossings.printed("pulse", "sf_hot", text)
