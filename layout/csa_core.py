@@ -5,10 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from .kit import MET2, MET3, VIA2, box, label, snap
-
 from . import capacitors, resistors, transistors
-
+from .kit import MET2, MET3, VIA2, box, label, snap
 
 PORTS = "in xa xf xda xdf out pz vdum pg vbn vcn vbpc vdd vss".split()
 

@@ -19,11 +19,12 @@ EXTRACTED = ROOT / "build" / "extracted"
 
 def cell_file(cell, extracted):
     """A cell's netlist, the drawn core's as extracted where asked."""
-    if extracted and (EXTRACTED / f"{cell}.spice").exists():
-        return EXTRACTED / f"{cell}.spice"
-    if extracted and cell == "csa_core":
-        raise SystemExit(f"no extracted netlist {EXTRACTED / 'csa_core.spice'}; run make extract first")
-    return ROOT / "cells" / f"{cell}.spice"
+    if not (extracted and cell == "csa_core"):
+        return ROOT / "cells" / f"{cell}.spice"
+    path = EXTRACTED / "csa_core.spice"
+    if not path.exists():
+        raise SystemExit(f"no extracted netlist {path}; run make extract first")
+    return path
 
 
 def deck(corner_header, extracted=False):
@@ -81,10 +82,8 @@ def group(name, drawn=None):
     instances = [part for part in path if part.startswith("x")]
     if not instances:
         return name
-    if drawn and "xcore" in instances[:3] and instances[0] == "xdut" and instances[1] == "xcsa":
-        device = instances[instances.index("xcore") + 1] if len(instances) > 3 else ""
-        if device in drawn:
-            return f"xdut.xcsa.xcore {drawn[device]}"
+    if drawn and instances[:3] == ["xdut", "xcsa", "xcore"] and len(instances) > 3 and instances[3] in drawn:
+        return f"xdut.xcsa.xcore {drawn[instances[3]]}"
 
     # fold resistor legs and strings (xrf12, xrd3_h), keep transistor units by device
     last = instances[-1]
