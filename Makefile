@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings clean $(BENCHES)
+.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -47,6 +47,39 @@ oppoint: venv
 # equivalent noise charge by source, into build/noise (VIEW=schematic for the drawn core's schematic)
 noise-breakdown: venv extract
 	$(PYTHON) -m nephos.noise_report --corner $(CORNER) $(if $(filter schematic,$(VIEW)),,--extracted)
+
+# Verilog-A channel model, compiled into build/model
+MODULES := csa_pz integrator
+model: $(MODULES:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# model testbench at one corner: block runs, fits, model against transistors
+model-bench: venv layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# 64-charge model sweep at one corner, its table and plot into build/model. A missed
+# row still leaves the sweep to tabulate, and a failed run leaves no table, which fails.
+model-sweep: venv layout
+	-signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m nephos.model_sweep --corner $(CORNER)
+
+# datasheet runs at tt and ss_hot (benches/datasheet.toml), then start-up and power at tt
+DATASHEET_BENCHES := enc_cdet recovery leakage range
+datasheet-runs: venv layout
+	for bench in $(DATASHEET_BENCHES); do signoff sim benches/datasheet.toml $$bench --corner tt,ss_hot -j 2 || exit 1; done
+	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) power --corner tt
+	$(PYTHON) -m nephos.datasheet table --output build/datasheet/figures.md
+
+# datasheet plots into doc: ENC against capacitance, noise by source, model linearity at tt
+datasheet-plots: venv
+	$(MAKE) noise-breakdown CORNER=ss_hot
+	$(PYTHON) -m nephos.datasheet enc_plot
+	$(PYTHON) -m nephos.datasheet noise_plot
+	$(PYTHON) -m nephos.model_sweep --corner tt --plot doc/model_linearity.png
 
 # every configuration in signoff/, all of them run before the result is taken
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -146,6 +146,39 @@ All four integrators are the same cell. Each has a 34 uA tail (17 uA a side)
 and an 18 uA output stage, with about 7 uA of bias, where the plan's power
 table had given integrators 3 and 4 less current.
 
+Channel model
+-------------
+
+The Verilog-A model (model/csa_pz.va and model/integrator.va, joined in
+model/channel_model.spice) keeps the plan's blocks and its hard limits, with
+three changes that the block runs called for.
+
+- The CSA amplifier is a transconductance into an output node with its
+  resistance and capacitance, behind one real pole and one pole pair, which
+  the fit needs to follow the closed-loop edge of the charge step. The fit
+  uses the
+  loop gain above 20 kHz only, because below it the bias filters couple into
+  the loop, which the pulse never reaches. The model's DC gain is therefore not
+  the transistors'.
+- The integrator is a two-stage amplifier with a Miller capacitor, its zero
+  resistor, and a current limit on the second stage, in place of one pole and an
+  output resistance. The single pole missed the stage gain by about 3% in the
+  pulse band, since the block shows a second pole near 10 MHz and an output
+  resistance that falls from 166 kOhm at DC to about 1/gm of the output device.
+  Its gain g, tau and gain-bandwidth follow from the fitted elements. The
+  fitted split between the two stages is not the drawn one (the Miller
+  capacitor fits at 1.9 to 11.2 pF against 6.1 pF drawn), so slewing at the
+  sink limit is not modelled faithfully.
+- The modules return their currents to a copy of ``vref`` inside
+  channel_model, because the transistors' ``vref`` feeds gates only. With the
+  modules' currents returned through the 1 kOhm source of the testbenches, the
+  model's 20 fC peak came out 23% low.
+
+The first integrator's reference is ``vref`` in the model and ``ref1`` in the
+channel, where the divider's 15.6 kOhm lets ``ref1`` move by about 2 mV on the
+edge. The block fit of the CSA runs with the real first integrator and ``ref1``,
+and the channel comparison includes the difference.
+
 Budgets as simulated
 --------------------
 

@@ -228,10 +228,16 @@ simulated as extracted, on 2026-12-24.
        model's 20 fC peak by about 7%, and the follower's output resistance
        moves the peak by about 2% without being a model parameter.
      - blocks model_agreement
-     - Waits for the Verilog-A model, which must clip hard outside about
-       0.5 V and carry the follower's output resistance.
-     - None yet. The model bench is an open item (verilog_a_model,
-       nephos:spec:model_agreement in signoff/pending).
+     - Each stage of the Verilog-A model is exactly linear inside its limits
+       and clips hard beyond them with a short parabolic knee (the CSA
+       follower's and each integrator's levels from their own DC sweeps). The
+       in-range curvature is a polynomial fitted to the DC sweeps' residuals,
+       and the follower has a fitted output resistance (1.81 kOhm at tt).
+     - The model testbench (bench ``model`` of signoff/nephos.toml) at every
+       corner: the model's 20 fC peak against the transistors'
+       (model_agreement), and the model's nonlinearity at the linearity
+       testbench's eight amplitudes beside the transistors'. Figures in the
+       README, section Results.
    * - E3
      - The pulse testbench probed 29 devices by their schematic paths, which
        the extraction renumbers, so six rows would fail on the extracted core.

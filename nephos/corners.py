@@ -69,6 +69,11 @@ def run_ngspice(folder, deck, log):
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on {deck}; see {folder / log}")
 
+    # ngspice exits 0 after an error inside .control, such as wrdata of a missing vector
+    errors = [line for line in (folder / log).read_text(errors="replace").splitlines() if line.startswith("Error")]
+    if errors:
+        raise SystemExit(f"ngspice reported {errors[0]!r} on {deck}; see {folder / log}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write a corner header for hand runs")

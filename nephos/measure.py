@@ -73,6 +73,20 @@ def peak(time, values, arrival, until=None, baseline_span=0.5e-6):
     return float(height), float(time[top]), base
 
 
+def rise(time, values, arrival, until, baseline_span=0.5e-6):
+    """Largest rise above the baseline between the arrival and until.
+
+    Unlike peak, it accepts a signal that also falls below its baseline, so that a
+    badly distorted pulse still gives a height.
+    """
+    time, values = _check(time, values)
+    if arrival - baseline_span < time[0]:
+        raise MeasureError("no room for a baseline before the arrival")
+    base = level(time, values, arrival - baseline_span, arrival - 0.02e-6)
+    _, window = _window(time, values, arrival, until)
+    return float(np.max(window) - base)
+
+
 def undershoot_pct(time, values, peak_height, peak_time, base):
     """Deepest excursion below the baseline after the peak, in percent of the peak."""
     time, values = _check(time, values)

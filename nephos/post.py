@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .pulses import find_pulses, one_pulse
+from .pulses import one_pulse, pulse_heights
 from .waves import WaveError, column, read_table
 
 STAGES = ["v(xdut.csa)", "v(xdut.o1)", "v(xdut.o2)", "v(xdut.o3)", "v(out)"]
@@ -42,16 +42,9 @@ def linearity(folder):
     table = read_table(folder / "linearity.txt")
     time = column(table, "time")
     out = column(table, "v(out)")
-    pulses = find_pulses(time, column(table, "i(vq)"))
-    if len(pulses) != 8:
-        raise measure.MeasureError(f"expected eight charge pulses, found {len(pulses)}")
-
-    charges, heights = [], []
-    for index, (charge, arrival) in enumerate(pulses):
-        until = pulses[index + 1][1] - 0.6e-6 if index + 1 < len(pulses) else time[-1]
-        height, _, _ = measure.peak(time, out, arrival, until)
-        charges.append(charge * 1e15)
-        heights.append(height * 1e3)
+    charges, heights = pulse_heights(time, out, column(table, "i(vq)"))
+    if len(charges) != 8:
+        raise measure.MeasureError(f"expected eight charge pulses, found {len(charges)}")
 
     figures = {"inl_pct": measure.inl_pct(charges, heights)}
     slope, _ = np.polyfit(charges, heights, 1)

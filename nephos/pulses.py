@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, peak
 
 
 def find_pulses(time, current, threshold=2e-3):
@@ -42,3 +42,14 @@ def one_pulse(time, current):
     if len(pulses) != 1:
         raise MeasureError(f"expected one charge pulse, found {len(pulses)}")
     return pulses[0]
+
+
+def pulse_heights(time, out, current, threshold=2e-3):
+    """Charge in fC and peak height in mV of each pulse, each peak sought before the next arrival."""
+    pulses = find_pulses(time, current, threshold)
+    charges, heights = [], []
+    for index, (charge, arrival) in enumerate(pulses):
+        until = pulses[index + 1][1] - 0.6e-6 if index + 1 < len(pulses) else time[-1]
+        charges.append(charge * 1e15)
+        heights.append(peak(time, out, arrival, until)[0] * 1e3)
+    return np.array(charges), np.array(heights)

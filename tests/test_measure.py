@@ -6,29 +6,20 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import signals
 
 from nephos import measure, post
 from nephos.pulses import find_pulses, one_pulse
 from nephos.waves import WaveError, read_figures, read_table
 
 CASES = Path(__file__).parent / "cases"
-TAU = 0.463e-6
+TAU = signals.TAU
+grid = signals.grid
+trapezoid = signals.trapezoid
 
 
 def shaped(time, arrival, height, tau=TAU, base=0.9):
-    x = np.clip((time - arrival) / tau, 0, None)
-    return base + height * x ** 4 * np.exp(4 - x) / 4 ** 4
-
-
-def trapezoid(time, start, charge, width=10e-9, edge=2e-9):
-    flat = charge / (width - edge)
-    rise = np.clip((time - start) / edge, 0, 1)
-    fall = np.clip((start + width - time) / edge, 0, 1)
-    return flat * np.minimum(rise, fall)
-
-
-def grid(stop, step=1e-9):
-    return np.arange(0, stop, step)
+    return signals.shaped(time, arrival, height, tau, base)
 
 
 # peak and peaking time
@@ -400,3 +391,20 @@ def test_startup_post_fails_without_supply_step(tmp_path):
 def test_startup_post_fails_on_garbled_table(tmp_path):
     (tmp_path / "startup.txt").write_text("time i(vq) v(out) v(vdd)\n0 0 0.9\n")
     assert post.main(["startup", str(tmp_path)]) == 1
+
+
+# largest rise
+
+def test_rise_of_shaped_pulse_and_of_a_bent_one():
+    time = grid(30e-6)
+    assert measure.rise(time, shaped(time, 2e-6, 0.4), 2e-6, 29e-6) == pytest.approx(0.4, rel=1e-4)
+    bent = shaped(time, 2e-6, 0.1) - shaped(time, 6e-6, 0.3)
+    assert measure.rise(time, bent, 2e-6, 29e-6) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_rise_refuses_missing_baseline_and_empty_window():
+    time = grid(10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rise(time, shaped(time, 0.1e-6, 0.4), 0.1e-6, 9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rise(time, shaped(time, 2e-6, 0.4), 2e-6, 2e-6)

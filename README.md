@@ -33,7 +33,8 @@ These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and
 | settling after power-up | at most 500 | 273 | ss_cold | us |
 | drawn core's loop alone (signoff/csa_pz.toml) | at least 45 | 65.5 | ss_hot | deg |
 | CSA open-loop gain (row of this project) | at least 80 | 74.3, missed | ss_rclow_cold | dB |
-| model against transistors | at most 3 | not built | | % |
+| model's 20 fC peak against the transistors' | at most 3 | 0.37 | ff_hot | % |
+| model's nonlinearity, 64 charges (row of this project, model figure) | at most 1 | 0.085 | ff_cold | % FS |
 
 The drawn core alone (signoff/csa_pz.toml) passes DRC in KLayout and Magic with zero errors and matches its schematic in LVS. Its loop, broken at the `x` port pair with the 10 pF detector, its bias and the first integrator's input leg, keeps 65.5 to 71.9 degrees over the five corners on the extracted netlist.
 
@@ -54,11 +55,12 @@ make pulse
 make test
 ```
 
-The first command builds the Python environment, draws the core and runs the main testbench, the 20 fC pulse at tt, through `signoff sim` with the core as extracted. The second runs the tests of the project's own code (measurements, crossings report, wiring report, generator and layout). You need:
+The first command builds the Python environment, draws the core and runs the main testbench, the 20 fC pulse at tt, through `signoff sim` with the core as extracted. The second runs the tests of the project's own code (measurements, model fits and model testbench, datasheet measurements, crossings report, wiring report, generator and layout). You need:
 
 - `signoff`, the sign-off command that judges the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today signoff/csa_pz.toml ends SIGNOFF PASS and signoff/nephos.toml ends SIGNOFF OPEN, because the items in signoff/pending are still open.
 - ngspice (45 was used), Magic, Netgen and KLayout, which `signoff` calls for extraction, LVS and DRC.
-- Python 3.11 or later with venv. gdstk, numpy and matplotlib are installed into build/venv from requirements.txt.
+- OpenVAF, which compiles the Verilog-A channel model.
+- Python 3.11 or later with venv. gdstk, numpy, scipy and matplotlib are installed into build/venv from requirements.txt.
 - The SKY130 PDK, with `PDK_ROOT` pointing at the folder that holds sky130A.
 
 `.ci/run` installs the system packages, builds the environment, draws the core, runs the tests and then the whole sign-off of every configuration in signoff/, and prints the open items.
@@ -86,6 +88,10 @@ The first command builds the Python environment, draws the core and runs the mai
 
 csa_core.spice and csa_bias.spice are typed out by cells/make_csa_pz.py. The layout script is layout/csa_core.py, which joins three pieces (layout/transistors.py, layout/resistors.py and layout/capacitors.py) through a met3 channel.
 
+## Channel model
+
+The Verilog-A model is model/csa_pz.va (the CSA with its poles, Cf, Rf as an eight-section RC line, the follower with a fitted output resistance, and the pole-zero network) and model/integrator.va (one integrator with its two-stage amplifier), joined in model/channel_model.spice with the channel's ports. Each stage is exactly linear inside its limits and clips hard beyond them with a short knee, and its in-range curvature is fitted from a DC sweep. The model testbench, bench `model` of signoff/nephos.toml (nephos/model_bench.py), runs the CSA and pole-zero block and one integrator alone at the corner that it is given, fits the modules (nephos/fit_csa.py, nephos/fit_integrator.py), compiles them, and runs the 20 fC pulse and the eight amplitudes of the linearity testbench through the model and through the transistor channel, then 64 charges from 0.4 to 20 fC through the model alone. It prints the peak error, the model's peak and peaking time, both nonlinearities at the eight amplitudes and the model's at 64 (`inl64_pct`), and the fitted parameters.
+
 ## Testbenches and targets
 
 Every testbench is a plain ngspice deck under benches/ that includes cells/channel.spice. The channel's cells and testbenches are listed in benches/channel.toml, which signoff/nephos.toml and the crossings configuration include. The Python package `nephos` reads the tables that the decks write and prints the figures.
@@ -101,7 +107,12 @@ Every testbench is a plain ngspice deck under benches/ that includes cells/chann
 | `make crossings` | every testbench at the crossings of the specification's ranges, into doc/crossings.rst (VIEW=schematic for the schematic) |
 | `make gmid CORNER=tt` | gm/ID tables of the kit's devices, into build/gmid |
 | `make signoff` | the whole sign-off of every configuration, then the open items |
-| `make plots` | the datasheet plot from the last sign-off |
+| `make plots` | the pulse plot from the last sign-off |
+| `make model` | the Verilog-A modules compiled by OpenVAF into build/model |
+| `make model-bench CORNER=ss_hot` | the model testbench at one corner: block runs, fits, and the model against the transistors |
+| `make model-sweep CORNER=ss_hot` | the model testbench, then the table and plot of its 64-charge sweep, into build/model |
+| `make datasheet-runs` | the datasheet's testbenches (benches/datasheet.toml) at tt and ss_hot, and start-up and power at tt |
+| `make datasheet-plots` | ENC against detector capacitance, noise by source and the model's linearity, into doc |
 | `make test` | the tests of the project's own code |
 
 The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice with the same start-up lines as `signoff`. At ss_hot, with the core as extracted, `make noise-breakdown` gives 388.7 e- in total and the noise testbench under `signoff sim` gives 388.74 e- (runs of 2026-12-25). Rf gives 305 e-, the input transistor 132 e- and the folding sinks 99 e-.
@@ -112,6 +123,7 @@ The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice wit
 
 ## Design documents
 
+- doc/datasheet.md: the user guide, with the design choices, ports, operating conditions and results by corner.
 - doc/design_changes.rst: where the design departs from the channel plan, and why.
 - doc/design_review.rst: the review tables of the plan's faults and the test or run that covers each.
 - doc/crossings.rst: the channel's figures at the crossings of the specification's ranges, on the schematic and with the core as extracted.

@@ -1,0 +1,120 @@
+# nephos-shaper datasheet
+
+nephos-shaper is one readout channel for a silicon strip detector on SKY130. A charge-sensitive amplifier (CSA) integrates the charge that the strip collects, a pole-zero network differentiates its output, and four real-pole integrators shape the result into a pseudo-Gaussian CR-RC^4 pulse. A charge of 20 fC on a 10 pF strip gives a pulse of about 400 mV that peaks about 2 us after the charge arrives. The channel runs from one 1.8 V supply and takes a half-supply reference `vref` from outside, at which its output idles.
+
+## Operation
+
+Electrons collected on `in` (an n-in-p strip) pull the CSA input down, and the CSA output `x` steps up by the charge over the feedback capacitance. A PMOS source follower buffers `x` to `csa`, about 0.45 V higher. The feedback resistor Rf returns `x` to its idle level with a time constant of about 1.5 us. The pole-zero network (Rpz in parallel with Cpz) turns that decay into a current step into the first integrator's input resistor Rin, so that the tail of the CSA pulse is cancelled and no undershoot follows. Each integrator is an inverting amplifier with gain g = Ri/Rin and a real pole at tau = Ri*Ci. After four inversions the output pulse is positive.
+
+The chain is DC-coupled from the CSA to the output. A dummy CSA, a tenth of the real one with its own follower, sets the first integrator's reference `ref1` through a divider, so that the output idles at `vref` and only the mismatch between the two amplifiers reaches it. A beta multiplier with a start-up circuit biases every block.
+
+```
+strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2 --> int3 --> int4 --> out
+           \_ Rf, Cf _/                                             ^         ^        ^        ^
+                                                                 ref1      vref     vref     vref
+          dummy CSA --> follower --> vdum --> divider to vref --> ref1
+```
+
+## Design choices
+
+**Input transistor.** The input is one PMOS (pfet_01v8, 800/0.5 um in ten units of 80/0.5 um) at 300 uA, with its source on `vdd`. At gm/ID of about 16 it gives about 5 mS, which sets the white series noise on 10 pF, and its 400 um^2 of gate area keeps its 1/f noise low. A PMOS was chosen for its lower 1/f noise, and its drain folds into an NMOS cascode so that `x` can idle at the gate voltage. The folding sinks carry 320 uA with a gm of about a third of the input's, and their gates are filtered, because their noise adds to the input's.
+
+**Feedback resistor.** Rf is 8 MOhm, made of 40 legs of res_high_po (0.35 by 200 um) in series. The legs carry about 0.28 pF of poly-to-substrate capacitance, so Rf acts as a distributed RC line. The line makes the CSA step larger than Q/Cf and shapes its decay, and it is simulated as its 40 legs everywhere. Rf dominates the noise at the hot corners (about 300 e- of the total), and it cannot be made much larger, because the line would then break the pole-zero cancellation. It sits on field oxide inside a substrate ring. An n-well under it would move the line's capacitance into the feedback and lower the gain by a third.
+
+**Cf and the pole-zero network.** Cf is 250 fF, one unit of the MIM array. Cpz is 46 of the same units (11.5 pF), and Rpz (127.9 kOhm, eight and a half legs of 15 kOhm) is chosen so that Rpz*Cpz equals the simulated decay of the CSA (1.47 us), not Rf*Cf, because the line stretches the decay. Cpz*(Rpz||Rin) is 0.38 us, close to the integrators' tau.
+
+**Integrator gain and time constant.** g = 2.183 and tau = 0.364 us. The gain is split so that no stage swings more than 500 mV for 20 fC and each integrator's gain stays near unity, which limits headroom needs and the offsets of the direct-coupled chain. g is trimmed by one short leg of Ri (about 1% per 2 um), and every other leg of Rin and Ri is the same 15 kOhm leg, so the gain follows no resistor corner. tau was set on the simulated channel with the core as extracted, so that the peaking time lies inside 1.4 to 2.6 us at the crossings of fast transistors with slow passives and the reverse.
+
+**Reference `ref1`.** The CSA output idles about 0.3 V above `vref`, and the DC path through Rpz and Rin carries that difference into the chain. The divider from the dummy's output `vdum` to `vref` is built from four strings of Rpz + Rin and four strings of Ri, so its ratio is the chain's by construction at every resistor corner, and the first integrator idles at `vref`. Its Thevenin resistance is 15.6 kOhm.
+
+**Bias and start-up.** A beta multiplier with a res_high_po degeneration resistor gives five 5 uA outputs, one for the CSA and one for each integrator. Its start-up branch pulls the mirror down while the core is off and turns itself off to tens of nA once the core runs. The CSA's mirror gates and sink gates are RC-filtered (4 MOhm with 5 pF, and 2 MOhm with 20 pF), which sets the settling time after power-up.
+
+**Matching in the drawn core.** The CSA core is drawn and simulated as extracted. The ten input units and the dummy's unit share one row with the dummy at the centre, and the folding sinks repeat that pattern, so that the dummy tracks the CSA's idle level. The Rf legs form a serpentine with a dummy leg at each end, and the Rpz legs sit at its centroid so that Rpz*Cpz tracks the CSA decay. Cf sits at the centre of the MIM array among the 46 Cpz units, inside a ring of dummy units, so that Cpz/Cf tracks.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| in | input | strip, DC-coupled; collected electrons give a positive output pulse |
+| out | output | shaped pulse, idles at `vref`, drives 2 pF |
+| vref | input | half-supply reference; the channel draws no current from it, and the testbenches feed it through 1 kOhm |
+| vdd | supply | 1.7 to 1.9 V; the input transistor's source, so keep it quiet |
+| vss | supply | ground and substrate |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply `vdd` | 1.7 to 1.9 V |
+| reference `vref` | half the supply |
+| temperature | -20 to 85 C |
+| detector capacitance | 10 pF nominal; 5 to 20 pF characterised for noise |
+| input charge | 0.4 to 20 fC within 1% nonlinearity at every corner |
+| output load | 2 pF |
+| process | SKY130 (sky130A), tt, ss and ff transistors with resistor and MIM corners |
+
+## Results by corner
+
+The table gives every judged figure at the seven corners of the sign-off: the five of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C) and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, which give the shortest and the longest peaking time. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt.
+
+RESULTS_TABLE
+
+The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain row (80 dB) is the project's own and is not met at four corners; it sets the charge deficit, which the gain rows already include.
+
+![Output for 20 fC at the five corners](pulse_corners.png)
+
+## Noise
+
+The noise is the output noise from .noise through the whole channel, divided by the gain of a 20 fC pulse at the same detector capacitance. Series noise grows with the detector capacitance, so the ENC rises by about 7.5 e- for each pF.
+
+| detector | tt | ss_hot |
+|---|---|---|
+| 5 pF | 312.8 e- | 363.1 e- |
+| 10 pF | 342.1 e- | 391.0 e- |
+| 15 pF | 380.4 e- | 428.3 e- |
+| 20 pF | 426.2 e- | 473.7 e- |
+| slope of the best line | 7.57 e-/pF | 7.39 e-/pF |
+
+The points bend upwards, so the line's intercept (271 and 322 e-) is not the noise at 0 pF. At ss_hot the 400 e- limit is reached near 11 pF, so for strips above 10 pF you should budget about 7.5 e- per pF on top of the 10 pF figure. The values at 10 pF lie about 2 e- above those of the sign-off's noise testbench (388.7 e- at ss_hot), because that testbench takes its gain from a 2 fC pulse. These figures come from `make datasheet-runs` (the enc_cdet testbench of benches/datasheet.toml, runs of 2026-12-25).
+
+![ENC against detector capacitance](enc_cdet.png)
+
+At ss_hot the feedback resistor dominates. Its 8 MOhm gives 305 e-, the input transistor 132 e-, the folding sinks 99 e-, and the first two integrators' resistors and transistors most of the rest. The contributions add in quadrature to 388.7 e- (`make noise-breakdown CORNER=ss_hot`, run of 2026-12-25). Only a larger Rf lowers the largest term, and Rf cannot grow much past 8 MOhm without breaking the pole-zero cancellation.
+
+![Noise by source at ss_hot](noise_sources.png)
+
+## Dynamic range
+
+The output stays linear well past full scale. With charges from 0.4 fC upward (the range testbench of benches/datasheet.toml, runs of 2026-12-25), the nonlinearity stays within 1% of the fitted full scale up to 33 fC at tt (0.21%, 656 mV at the output) and up to 40 fC at ss_hot (0.37%, 707 mV), where the lower gain leaves more room. One step further (34 fC at tt, 45 fC at ss_hot) the output reaches its upper limit near 1.56 V and the nonlinearity jumps to 2 to 5%. At 33 fC the stages swing 122 mV (`csa`), 112 mV (`o1`), 187 mV (`o2`) and 343 mV (`o3`).
+
+The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity stays below 0.1% of full scale at every corner (see the results table), in line with the transistors' at the eight amplitudes of the linearity testbench. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
+
+MODEL_SWEEP
+
+![Model linearity at tt with the eight transistor points](model_linearity.png)
+
+## Overload recovery
+
+After a charge of 200 fC (ten times full scale) the output swings to +890 mV at tt (+840 mV at ss_hot), and it is back within 4 mV (1% of full scale) of its baseline 9.2 us after the charge at tt and 9.7 us at ss_hot. A 20 fC pulse that follows the overload keeps its own height to within 0.01% at tt and 0.43% at ss_hot, even 5 us later. At that time it still sits on the tail of the large pulse, so a readout that samples against a fixed baseline reads 6.7% high at tt and 19% high at ss_hot. From 10 us on the tail is gone (recovery testbench of benches/datasheet.toml, runs of 2026-12-25).
+
+## Leakage current
+
+The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip leakage current shifts the output baseline. A current flowing into `in` lowers the baseline by 44.8 mV per nA at tt and 50.9 mV per nA at ss_hot, and a current out of `in` raises it by the same amount, linear to within 0.05 mV up to 5 nA. The 20 fC peak moves by less than 0.2% over that range (leakage testbench of benches/datasheet.toml, runs of 2026-12-25). A shift towards the output's upper limit costs headroom. As an estimate from the dynamic range above, a 20 fC pulse on top of a raised baseline still fits below the limit up to about 5 nA at tt, but the linear range above 20 fC shrinks with every nA. If your strips leak more than a few nA, couple them through a capacitor or compensate the leakage at the input.
+
+## Supply and power
+
+The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.27 fC at the input at tt (startup testbench, `signoff sim signoff/nephos.toml startup --corner tt`, run of 2026-12-25), and 10.04 to 10.31 fC over the five corners in the last sign-off. Each uV of supply noise in the shaper's band therefore adds about 64 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up at 5.15 uA and the output settles within 10 mV of its baseline 155 us after the end of the supply ramp at tt (273 us at ss_cold). The channel draws 1.219 mW (677 uA) from 1.8 V at tt (power testbench).
+
+## Verilog-A model
+
+The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
+
+Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.4% on the 20 fC peak at every corner (results table).
+
+The model is exact only where it was fitted. Its CSA has no DC open-loop gain of its own beyond the fitted one and clips only at the follower, not at `x`, and its integrators slew less faithfully than they gain, because the fit matches the gain-bandwidth but not the split between the two stages. For overloads beyond about 1.5 times full scale and for input currents that the CSA's feedback cannot carry, simulate the transistors.
+
+## Layout
+
+The CSA core is 395 by 278 um and passes DRC (KLayout and Magic) and LVS (signoff/csa_pz.toml). The transistor rows run along the bottom, with the Rf serpentine and its centred Rpz legs at the left and the MIM array with its dummy ring at the right. The extracted wiring adds 106 fF at `in`, 81 fF at `x` and 71 fF at the folding node.
+
+![The drawn core](csa_core_layout.png)
