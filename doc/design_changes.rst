@@ -156,10 +156,10 @@ three changes that the block runs called for.
 - The CSA amplifier is a transconductance into an output node with its
   resistance and capacitance, behind one real pole and one pole pair, which
   the fit needs to follow the closed-loop edge of the charge step. The fit
-  uses the
-  loop gain above 20 kHz only, because below it the bias filters couple into
-  the loop, which the pulse never reaches. The model's DC gain is therefore not
-  the transistors'.
+  uses the loop gain above 20 kHz only. Below it the block's loop gain falls
+  from about 15,000 at DC to about 5,500 between 10 and 40 kHz, for a reason
+  not found, and one amplifier cannot follow both. The model's DC gain (about
+  9,100 at tt) is therefore not the transistors'.
 - The integrator is a two-stage amplifier with a Miller capacitor, its zero
   resistor, and a current limit on the second stage, in place of one pole and an
   output resistance. The single pole missed the stage gain by about 3% in the
@@ -170,8 +170,9 @@ three changes that the block runs called for.
   capacitor fits at 1.9 to 11.2 pF against 6.1 pF drawn), so slewing at the
   sink limit is not modelled faithfully.
 - The modules return their currents to a copy of ``vref`` inside
-  channel_model, because the transistors' ``vref`` feeds gates only. With the
-  modules' currents returned through the 1 kOhm source of the testbenches, the
+  channel_model. In the transistors only the divider's DC current of about
+  5 uA flows into ``vref``, but the modules return every signal current there.
+  With those currents through the 1 kOhm source of the testbenches, the
   model's 20 fC peak came out 23% low.
 
 The first integrator's reference is ``vref`` in the model and ``ref1`` in the

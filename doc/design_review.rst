@@ -266,8 +266,12 @@ simulated as extracted, on 2026-12-24.
        and a model sweep at each corner.
      - budget error
      - The CI time is measured on a clean clone and given in the README.
+       The model testbench takes about 3 minutes a corner, most of it in the
+       block runs, and runs again at every corner for the integrator fault.
      - ``bash .ci/run`` in a fresh clone with an empty HOME: 213 s on 8 cores
-       with seven corners (README, section Continuous integration).
+       with seven corners before the model testbench, and 981 s with it
+       (commit cf6ff71), inside the 30-minute aim (README, section
+       Continuous integration).
 
 Review of the plan with the drawn core
 --------------------------------------
@@ -348,3 +352,91 @@ its 3 sigma; the ``ref1`` Thevenin resistance over the crossings (at most
 106 fF at ``in``); the effect of 78.5 dB of open-loop gain on linearity; the
 follower's nonlinearity; the eight-section model line; and the CPU time of the
 sign-off.
+
+Review of the channel model
+---------------------------
+
+The channel model as built (the section "Channel model" of
+``design_changes.rst``) was reviewed with only the specification, the channel
+plan and ``design_changes.rst`` as input. The reviewer worked a numeric
+macromodel of the shaper chain, calibrated to 396.8 mV at 20 fC, whose
+amplifier internals are estimates, and simulated no project testbench. The
+figures in the last column come from the model testbench at each corner
+(``signoff sim signoff/nephos.toml model``, runs of 2026-12-25) and from the
+range testbench of benches/datasheet.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - M1
+     - The fit leaves the split between the integrator's two stages free, and
+       the Miller capacitor comes out at 1.9 to 11.2 pF against 6.1 pF drawn.
+       At the normal sink the 20 fC peak does not see it (396.73 to
+       396.96 mV in the reviewer's macromodel), but with the planted quarter
+       sink, where the stages slew, the macromodel's 20 fC peak is 306, 255
+       or 410 mV with the three capacitors, and a 100 fC overload undershoots
+       by -0.4, -30 or -281 mV.
+     - misleads a user
+     - Open. The fix is to hold the Miller capacitor at its drawn value
+       scaled by the corner's MIM factor, fit the rest, and limit the first
+       stage's current to its tail. It was not made in this release, and the
+       datasheet limits the model to charges up to about 1.5 times full scale.
+     - The fault run of the integrator sink fault in the clean-clone CI
+       (commit cf6ff71), at every corner: model_linearity_64 reads 15.5 to
+       27.8% of full scale. The transistors' 20 fC pulse oscillates and
+       cannot be measured at tt, ss_cold and ss_hot, and at the other four
+       corners the model's peak differs from the transistors' by 2.8 to 57%.
+   * - M2
+     - The model clips the follower but not ``x``, so at 1 pC its ``x``
+       reaches 4.9 V and its output recovers in 3.4 us, where the
+       transistors' loop opens and the reviewer estimates 10 to 14 us.
+     - misleads a user
+     - Open. The fix is to limit ``x`` to the CSA's range at the corner.
+       The datasheet gives the transistors' recovery after 200 fC (9.2 us at
+       tt) and sends overload studies to the transistors.
+     - None yet. The proposed test is one 1 pC pulse through model and
+       transistors at ff_hot and ss_cold, with the recovery times within 10%.
+   * - M3
+     - Each model stage clips at the level of its DC sweep (+0.89 and
+       -0.45 V at tt), but in the channel the third integrator's negative
+       swing is limited earlier by its sink current while it slews, so the
+       transistors stay within 1% only up to 33 fC at tt and the model
+       reads linear further.
+     - misleads a user
+     - Open, with the same cause and fix as M1. The model's nonlinearity is
+       judged and quoted only from 0.4 to 20 fC.
+     - Range testbench of benches/datasheet.toml at tt: 0.21% up to 33 fC
+       and 2.1% at 34 fC on the transistors. The model's sweep deck with
+       charges to 50 fC, run by hand at tt with the fitted cards of the
+       clean-clone run: 0.42% up to 40 fC and 4.6% at 45 fC.
+   * - M4
+     - A fault planted in one integrator instance would not reach the model,
+       which fits one cell and uses it four times.
+     - would block the model fault
+     - The planted fault changes the integrator cell, so it reaches the
+       block run and every instance of the model.
+     - The fault entry of signoff/nephos.toml, caught on
+       model_linearity_64.
+   * - M5
+     - The section said that the transistors' ``vref`` feeds gates only, but
+       the divider's four Ri strings carry about 5 uA into it, which is 5 mV
+       across the testbenches' 1 kOhm.
+     - none, since each peak is measured from its own baseline
+     - The sentence is corrected. The model's copy of ``vref`` stays, because
+       the model's signal currents must not flow through the 1 kOhm.
+     - The peak measurement takes its baseline before each pulse (tests of
+       nephos/measure.py).
+
+The reviewer also checked and found sound: the 20 fC agreement over the
+stage split (within 0.06% in the macromodel); the CSA's fitted DC gain, which
+keeps the peak within 1% as long as it stays above 70 dB; the first
+integrator's ``ref1`` against ``vref`` (0.08 to 0.76% for a 2 mV move of 10 to
+100 ns); the baseline shift per nA of leakage, which the model and the
+transistors share; and the 64-charge sweep's step and CPU time. The reviewer
+did not read the transistor netlists, the fit code or the model testbench.

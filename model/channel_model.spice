@@ -4,8 +4,8 @@
 
 .subckt channel_model in out vref vdd vss
 
-* The transistors' vref feeds gates only. The modules return their currents to ref,
-* so ref is a copy of vref that draws nothing from it.
+* The modules return every signal current to ref, where the transistors return only
+* the divider's DC current to vref, so ref is a copy of vref that draws nothing from it.
 eref ref vss vref vss 1
 
 * charge amplifier, follower and pole-zero

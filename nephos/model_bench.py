@@ -233,7 +233,7 @@ def sweep_figures(sweep):
     found, heights = sweep_heights(read_table(sweep / "sweep.txt"))
     if len(found) != SWEEP_COUNT:
         raise ModelError(f"the sweep holds {len(found)} pulses, not {SWEEP_COUNT}")
-    np.savetxt(sweep / "heights.txt", np.column_stack([found, heights]), header="charge_fc height_mv", fmt="%.6g")
+    np.savetxt(sweep / "heights.txt", np.column_stack([found, heights]), header="charge_fc height_mv", fmt="%.10g")
     return {"inl64_pct": measure.inl_pct(found, heights)}
 
 

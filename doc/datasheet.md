@@ -23,7 +23,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 **Cf and the pole-zero network.** Cf is 250 fF, one unit of the MIM array. Cpz is 46 of the same units (11.5 pF), and Rpz (127.9 kOhm, eight and a half legs of 15 kOhm) is chosen so that Rpz*Cpz equals the simulated decay of the CSA (1.47 us), not Rf*Cf, because the line stretches the decay. Cpz*(Rpz||Rin) is 0.38 us, close to the integrators' tau.
 
-**Integrator gain and time constant.** g = 2.183 and tau = 0.364 us. The gain is split so that no stage swings more than 500 mV for 20 fC and each integrator's gain stays near unity, which limits headroom needs and the offsets of the direct-coupled chain. g is trimmed by one short leg of Ri (about 1% per 2 um), and every other leg of Rin and Ri is the same 15 kOhm leg, so the gain follows no resistor corner. tau was set on the simulated channel with the core as extracted, so that the peaking time lies inside 1.4 to 2.6 us at the crossings of fast transistors with slow passives and the reverse.
+**Integrator gain and time constant.** g = 2.183 and tau = 0.364 us. The gain is split evenly over the four integrators, so that no stage swings more than 500 mV for 20 fC and no integrator needs a large gain, which limits the headroom needed and the offsets of the direct-coupled chain. g is trimmed by one short leg of Ri (about 1% per 2 um), and every other leg of Rin and Ri is the same 15 kOhm leg, so the gain follows no resistor corner. tau was set on the simulated channel with the core as extracted, so that the peaking time lies inside 1.4 to 2.6 us at the crossings of fast transistors with slow passives and the reverse.
 
 **Reference `ref1`.** The CSA output idles about 0.3 V above `vref`, and the DC path through Rpz and Rin carries that difference into the chain. The divider from the dummy's output `vdum` to `vref` is built from four strings of Rpz + Rin and four strings of Ri, so its ratio is the chain's by construction at every resistor corner, and the first integrator idles at `vref`. Its Thevenin resistance is 15.6 kOhm.
 
@@ -37,7 +37,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 |---|---|---|
 | in | input | strip, DC-coupled; collected electrons give a positive output pulse |
 | out | output | shaped pulse, idles at `vref`, drives 2 pF |
-| vref | input | half-supply reference; the channel draws no current from it, and the testbenches feed it through 1 kOhm |
+| vref | input | half-supply reference; the reference divider returns about 5 uA into it, and the testbenches feed it through 1 kOhm |
 | vdd | supply | 1.7 to 1.9 V; the input transistor's source, so keep it quiet |
 | vss | supply | ground and substrate |
 
@@ -55,9 +55,27 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 ## Results by corner
 
-The table gives every judged figure at the seven corners of the sign-off: the five of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C) and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, which give the shortest and the longest peaking time. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt.
+The table gives every judged figure at the seven corners of the sign-off: the five of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C) and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, which give the shortest and the longest peaking time. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit cf6ff71 on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
 
-RESULTS_TABLE
+| figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_rclow_cold | ff_rchigh_hot_1v7 |
+|---|---|---|---|---|---|---|---|---|---|
+| output peak, 20 fC | mV | extracted | 396.7 | 352.6 | 353.1 | 448.7 | 445.2 | 440.2 | 351.9 |
+| conversion gain | mV/fC | extracted | 19.84 | 17.63 | 17.65 | 22.43 | 22.26 | 22.01 | 17.60 |
+| peaking time | us | extracted | 1.929 | 2.394 | 2.487 | 1.455 | 1.519 | 1.410 | 2.585 |
+| nonlinearity, 8 charges | % FS | extracted | 0.057 | 0.018 | 0.088 | 0.019 | 0.094 | 0.033 | 0.094 |
+| ENC at 10 pF | e- rms | extracted | 340.8 | 330.2 | 388.7 | 299.6 | 353.4 | 304.0 | 389.5 |
+| undershoot | % of peak | extracted | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| largest stage swing | mV | extracted | 396.7 | 352.6 | 353.1 | 448.7 | 445.2 | 440.2 | 351.9 |
+| idle power | mW | extracted | 1.219 |  |  |  |  |  |  |
+| baseline, mean and 3 sigma | mV | extracted | 53.6 | 60.9 | 53.8 | 53.3 | 45.7 |  |  |
+| CSA phase margin | deg | extracted | 68.9 | 73.5 | 65.7 | 71.3 | 66.4 | 73.6 | 63.8 |
+| CSA open-loop gain | dB | extracted | 83.7 | 78.5 | 79.1 | 85.7 | 81.0 | 74.3 | 75.3 |
+| dummy phase margin | deg | extracted | 58.4 | 62.7 | 55.7 | 59.6 | 51.9 | 51.9 | 50.9 |
+| integrator phase margin | deg | extracted | 83.1 | 90.5 | 88.5 | 76.9 | 76.2 | 80.8 | 85.8 |
+| bias after power-up | uA | extracted | 5.15 | 3.84 | 5.01 | 5.55 | 7.29 | 5.74 | 4.79 |
+| settling after power-up | us | extracted | 155 | 273 | 246 | 60 | 27 | 133 | 252 |
+| model peak error | % | model | 0.16 | 0.07 | 0.25 | 0.01 | 0.37 | 0.34 | 0.31 |
+| model nonlinearity, 64 charges | % FS | model | 0.024 | 0.031 | 0.065 | 0.101 | 0.042 | 0.066 | 0.011 |
 
 The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain row (80 dB) is the project's own and is not met at four corners; it sets the charge deficit, which the gain rows already include.
 
@@ -87,9 +105,17 @@ At ss_hot the feedback resistor dominates. Its 8 MOhm gives 305 e-, the input tr
 
 The output stays linear well past full scale. With charges from 0.4 fC upward (the range testbench of benches/datasheet.toml, runs of 2026-12-25), the nonlinearity stays within 1% of the fitted full scale up to 33 fC at tt (0.21%, 656 mV at the output) and up to 40 fC at ss_hot (0.37%, 707 mV), where the lower gain leaves more room. One step further (34 fC at tt, 45 fC at ss_hot) the output reaches its upper limit near 1.56 V and the nonlinearity jumps to 2 to 5%. At 33 fC the stages swing 122 mV (`csa`), 112 mV (`o1`), 187 mV (`o2`) and 343 mV (`o3`).
 
-The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity stays below 0.1% of full scale at every corner (see the results table), in line with the transistors' at the eight amplitudes of the linearity testbench. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
+The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity is at most 0.10% of full scale (ff_cold), in line with the transistors' at the eight amplitudes of the linearity testbench. At ff_cold the 64 charges show a step of 0.1% of full scale above 18.8 fC, where a stage of the model first reaches a limit. The eight charges of the linearity testbench, at 15 and 20 fC, cannot resolve it, so the transistors may or may not have it. The table below comes from the model testbench in the same clean-clone run as the results table. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
 
-MODEL_SWEEP
+| corner | transistors' peak (mV) | model's peak (mV) | difference (%) | transistors' peaking (us) | model's peaking (us) | transistors, 8 charges (% FS) | model, 8 charges (% FS) | model, 64 charges (% FS) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 396.7 | 397.4 | +0.16 | 1.929 | 1.925 | 0.057 | 0.021 | 0.024 |
+| ss_cold | 352.6 | 352.8 | +0.07 | 2.394 | 2.385 | 0.018 | 0.027 | 0.031 |
+| ss_hot | 353.1 | 353.9 | +0.25 | 2.487 | 2.484 | 0.088 | 0.058 | 0.065 |
+| ff_cold | 448.7 | 448.6 | -0.01 | 1.455 | 1.451 | 0.019 | 0.016 | 0.101 |
+| ff_hot | 445.2 | 446.8 | +0.37 | 1.519 | 1.517 | 0.094 | 0.035 | 0.042 |
+| ss_rclow_cold | 440.2 | 441.7 | +0.34 | 1.410 | 1.405 | 0.033 | 0.057 | 0.066 |
+| ff_rchigh_hot_1v7 | 351.9 | 353.0 | +0.31 | 2.585 | 2.582 | 0.094 | 0.009 | 0.011 |
 
 ![Model linearity at tt with the eight transistor points](model_linearity.png)
 
@@ -103,15 +129,15 @@ The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip 
 
 ## Supply and power
 
-The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.27 fC at the input at tt (startup testbench, `signoff sim signoff/nephos.toml startup --corner tt`, run of 2026-12-25), and 10.04 to 10.31 fC over the five corners in the last sign-off. Each uV of supply noise in the shaper's band therefore adds about 64 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up at 5.15 uA and the output settles within 10 mV of its baseline 155 us after the end of the supply ramp at tt (273 us at ss_cold). The channel draws 1.219 mW (677 uA) from 1.8 V at tt (power testbench).
+The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.27 fC at the input at tt (startup testbench, `signoff sim signoff/nephos.toml startup --corner tt`, run of 2026-12-25), and 10.04 to 10.31 fC over the seven corners of the clean-clone run named above. Each uV of supply noise in the shaper's band therefore adds about 64 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up at 5.15 uA and the output settles within 10 mV of its baseline 155 us after the end of the supply ramp at tt (273 us at ss_cold, results table). The channel draws 1.219 mW (677 uA) from 1.8 V at tt (power testbench).
 
 ## Verilog-A model
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.4% on the 20 fC peak at every corner (results table).
+Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.37% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
 
-The model is exact only where it was fitted. Its CSA has no DC open-loop gain of its own beyond the fitted one and clips only at the follower, not at `x`, and its integrators slew less faithfully than they gain, because the fit matches the gain-bandwidth but not the split between the two stages. For overloads beyond about 1.5 times full scale and for input currents that the CSA's feedback cannot carry, simulate the transistors.
+The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators slew less faithfully than they gain, because the fit matches the gain-bandwidth but not the split between the two stages. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the third integrator's negative swing runs out of sink current first, so at tt the transistors leave 1% nonlinearity at 34 fC and the model only above 40 fC (0.42% up to 40 fC, from the fitted cards of the clean-clone run). Its CSA does not clip at `x`, so it recovers from a large overload faster than the transistors. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
 ## Layout
 
