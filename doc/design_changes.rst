@@ -165,10 +165,15 @@ three changes that the block runs called for.
   output resistance. The single pole missed the stage gain by about 3% in the
   pulse band, since the block shows a second pole near 10 MHz and an output
   resistance that falls from 166 kOhm at DC to about 1/gm of the output device.
-  Its gain g, tau and gain-bandwidth follow from the fitted elements. The
-  fitted split between the two stages is not the drawn one (the Miller
-  capacitor fits at 1.9 to 11.2 pF against 6.1 pF drawn), so slewing at the
-  sink limit is not modelled faithfully.
+  Its gain g, tau and gain-bandwidth follow from the fitted elements. The AC
+  run alone leaves the split between the two stages open, and with the Miller
+  capacitor free the fit put it anywhere from 1.9 to 11.2 pF against 6.1 pF
+  drawn. Since that capacitor sets the slewing at the sink limit, it is held
+  at its drawn size against the fitted Ci (5.4 to 6.8 pF over the corners),
+  and the healthy stage is then fitted within 0.08 to 0.37% in the pulse
+  band. A stage that the drawn split cannot follow within 5%, such as one with
+  its output sink cut, is fitted again with the capacitor free. The first
+  stage has no current limit of its own.
 - The modules return their currents to a copy of ``vref`` inside
   channel_model. In the transistors only the divider's DC current of about
   5 uA flows into ``vref``, but the modules return every signal current there.

@@ -383,15 +383,22 @@ range testbench of benches/datasheet.toml.
        or 410 mV with the three capacitors, and a 100 fC overload undershoots
        by -0.4, -30 or -281 mV.
      - misleads a user
-     - Open. The fix is to hold the Miller capacitor at its drawn value
-       scaled by the corner's MIM factor, fit the rest, and limit the first
-       stage's current to its tail. It was not made in this release, and the
-       datasheet limits the model to charges up to about 1.5 times full scale.
-     - The fault run of the integrator sink fault in the clean-clone CI
-       (commit cf6ff71), at every corner: model_linearity_64 reads 15.5 to
-       27.8% of full scale. The transistors' 20 fC pulse oscillates and
-       cannot be measured at tt, ss_cold and ss_hot, and at the other four
-       corners the model's peak differs from the transistors' by 2.8 to 57%.
+     - In part. The Miller capacitor is now held at its drawn size against
+       the fitted Ci, which scales it with the corner's MIM, and the healthy
+       stage still fits within 0.08 to 0.37% in the pulse band. A stage that
+       the drawn split cannot follow within 5% is fitted with the capacitor
+       free, and the faulted stage needs that at ss_hot and
+       ff_rchigh_hot_1v7. The first stage's current limit is not modelled,
+       and the datasheet limits the model to charges up to about 1.5 times
+       full scale.
+     - The model testbench at every corner, with the drawn Miller capacitor:
+       peak error 0.04 to 0.35%. The model testbench on a copy with the
+       planted fault, at every corner: model_linearity_64 reads 13.9 to 41.4%
+       of full scale. The transistors' 20 fC pulse with the fault oscillates
+       and cannot be measured at tt, ss_cold and ss_hot, and at the other
+       four corners the model's peak differs from the transistors' by 2.8 to
+       48%. Runs of 2026-12-25 by ``signoff sim``; the sign-off's own figures
+       are in the README.
    * - M2
      - The model clips the follower but not ``x``, so at 1 pC its ``x``
        reaches 4.9 V and its output recovers in 3.4 us, where the
@@ -404,17 +411,19 @@ range testbench of benches/datasheet.toml.
        transistors at ff_hot and ss_cold, with the recovery times within 10%.
    * - M3
      - Each model stage clips at the level of its DC sweep (+0.89 and
-       -0.45 V at tt), but in the channel the third integrator's negative
-       swing is limited earlier by its sink current while it slews, so the
-       transistors stay within 1% only up to 33 fC at tt and the model
-       reads linear further.
+       -0.45 V at tt), but in the channel the last integrator's output stops
+       near 1.56 V (+0.66 V), after which the third integrator's output
+       falls away, so the transistors stay within 1% only up to 33 fC at tt
+       and the model reads linear further.
      - misleads a user
-     - Open, with the same cause and fix as M1. The model's nonlinearity is
-       judged and quoted only from 0.4 to 20 fC.
+     - Open. The model's nonlinearity is judged and quoted only from 0.4 to
+       20 fC.
      - Range testbench of benches/datasheet.toml at tt: 0.21% up to 33 fC
-       and 2.1% at 34 fC on the transistors. The model's sweep deck with
-       charges to 50 fC, run by hand at tt with the fitted cards of the
-       clean-clone run: 0.42% up to 40 fC and 4.6% at 45 fC.
+       and 2.1% at 34 fC on the transistors, where the output stops near
+       1.56 V. The model's sweep deck with charges to 50 fC, run by hand at tt
+       with cards fitted with the drawn Miller capacitor: 0.18% up to 40 fC
+       and 4.0% at 45 fC. Holding the Miller capacitor did not move this
+       limit, and its cause in the model was not found.
    * - M4
      - A fault planted in one integrator instance would not reach the model,
        which fits one cell and uses it four times.

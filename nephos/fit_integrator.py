@@ -19,7 +19,13 @@ WIRE = 15e-15
 AC_NAMES = ("rin", "crin", "ri", "ci", "cm", "gm1", "r1", "c1", "cc", "rz", "gm2", "ro")
 BEND_ORDERS = (2, 3, 4, 5, 6)
 
-# starting splits of the amplifier, Miller capacitance and second-stage transconductance
+# The Miller capacitor is held at its drawn size against Ci, both MIM on the same die,
+# because the AC run alone leaves the split between the stages open and the split
+# sets the slewing at the sink limit. 55 um and 42.91 um squares with 0.15 um of edge.
+MILLER_OVER_CI = (55.15 / 43.06) ** 2
+FREE_NAMES = tuple(name for name in AC_NAMES if name != "cc")
+
+# starting splits: Miller capacitances, when it is free, and second-stage transconductances
 STARTS_CC = (2e-12, 5e-12, 12e-12)
 STARTS_GM2 = (30e-6, 100e-6, 300e-6)
 
@@ -161,38 +167,55 @@ def fit_ac(frequency, gain, admittance, summing, impedance):
     loaded = impedance[0].real * (1 + a0 * rin / (rin + ri))
     ro = 1 / (1 / loaded - 1 / load) if loaded < load else 10 * load
 
-    def residual(logs):
-        model = response(dict(zip(AC_NAMES, np.exp(logs))), frequency)
-        return np.concatenate([_log_ratio(m, d) for m, d in zip(model, (gain, admittance, summing, impedance))])
+    def fitted(tied):
+        names = FREE_NAMES if tied else AC_NAMES
 
-    # The split of the amplifier between its two stages has several local minima, so
-    # the fit starts from a few splits and keeps the best.
-    result = None
-    for cc in STARTS_CC:
-        for gm2 in STARTS_GM2:
-            gm1 = 2 * np.pi * bandwidth * cc
-            start = {"rin": rin, "crin": 50e-15, "ri": ri, "ci": ci, "cm": 0.5e-12, "gm1": gm1,
-                     "r1": a0 / (gm1 * gm2 / (1 / ro + 1 / load)), "c1": 1e-12, "cc": cc,
-                     "rz": 8e3, "gm2": gm2, "ro": ro}
-            if not all(np.isfinite(value) and value > 0 for value in start.values()):
-                raise FitError("the AC run gives no usable starting point")
-            first = np.log([start[name] for name in AC_NAMES])
-            trial = least_squares(residual, first, bounds=(first - np.log(1e3), first + np.log(1e3)), max_nfev=2000)
-            if trial.success and (result is None or trial.cost < result.cost):
-                result = trial
-    if result is None:
-        raise FitError("the AC fit did not converge from any start")
-    parameters = dict(zip(AC_NAMES, np.exp(result.x)))
+        def parameters_of(logs):
+            parameters = dict(zip(names, np.exp(logs)))
+            if tied:
+                parameters["cc"] = MILLER_OVER_CI * parameters["ci"]
+            return parameters
 
-    # hold the gain in the pulse band
-    check = (frequency >= CHECK_BAND[0]) & (frequency <= CHECK_BAND[1])
-    ratio = response(parameters, frequency[check])[0] / gain[check]
-    gain_error = np.max(np.abs(np.abs(ratio) - 1))
-    phase_error = np.max(np.abs(np.angle(ratio, deg=True)))
+        def residual(logs):
+            model = response(parameters_of(logs), frequency)
+            return np.concatenate([_log_ratio(m, d) for m, d in zip(model, (gain, admittance, summing, impedance))])
+
+        # The second stage's share of the gain has local minima, so the fit starts from a
+        # few splits and keeps the best.
+        result = None
+        for cc in [MILLER_OVER_CI * ci] if tied else STARTS_CC:
+            for gm2 in STARTS_GM2:
+                gm1 = 2 * np.pi * bandwidth * cc
+                start = {"rin": rin, "crin": 50e-15, "ri": ri, "ci": ci, "cm": 0.5e-12, "gm1": gm1,
+                         "r1": a0 / (gm1 * gm2 / (1 / ro + 1 / load)), "c1": 1e-12, "cc": cc,
+                         "rz": 8e3, "gm2": gm2, "ro": ro}
+                if not all(np.isfinite(value) and value > 0 for value in start.values()):
+                    raise FitError("the AC run gives no usable starting point")
+                first = np.log([start[name] for name in names])
+                trial = least_squares(residual, first, bounds=(first - np.log(1e3), first + np.log(1e3)),
+                                      max_nfev=2000)
+                if trial.success and (result is None or trial.cost < result.cost):
+                    result = trial
+        if result is None:
+            raise FitError("the AC fit did not converge from any start")
+        parameters = parameters_of(result.x)
+
+        # miss in the pulse band
+        check = (frequency >= CHECK_BAND[0]) & (frequency <= CHECK_BAND[1])
+        ratio = response(parameters, frequency[check])[0] / gain[check]
+        return parameters, np.max(np.abs(np.abs(ratio) - 1)), np.max(np.abs(np.angle(ratio, deg=True)))
+
+    # A stage whose output device no longer matches the drawn split, such as one with a
+    # weakened output sink, is fitted again with the Miller capacitor free.
+    parameters, gain_error, phase_error = fitted(tied=True)
+    split = "drawn"
+    if gain_error > CHECK_GAIN or phase_error > CHECK_PHASE_DEG:
+        parameters, gain_error, phase_error = fitted(tied=False)
+        split = "free"
     if gain_error > CHECK_GAIN or phase_error > CHECK_PHASE_DEG:
         raise FitError(f"the AC fit misses the gain by {100 * gain_error:.2f}% and {phase_error:.2f} deg in the pulse band")
-    print(f"integrator AC fit within {100 * gain_error:.2f}% and {phase_error:.2f} deg in the pulse band",
-          file=sys.stderr, flush=True)
+    print(f"integrator AC fit with the {split} Miller capacitor within {100 * gain_error:.2f}% and "
+          f"{phase_error:.2f} deg in the pulse band", file=sys.stderr, flush=True)
     return {name: float(value) for name, value in parameters.items()}
 
 

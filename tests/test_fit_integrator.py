@@ -7,8 +7,8 @@ from nephos import fit_integrator
 from nephos.fit_integrator import FitError
 
 KNOWN = {"rin": 45e3, "crin": 20e-15, "ri": 98.2e3, "ci": 3.7e-12, "cm": 0.7e-12,
-         "gm1": 0.15e-3, "r1": 1.5e6, "c1": 2.8e-12, "cc": 3.8e-12, "rz": 8.2e3,
-         "gm2": 0.3e-3, "ro": 350e3}
+         "gm1": 0.24e-3, "r1": 1.5e6, "c1": 2.8e-12, "cc": fit_integrator.MILLER_OVER_CI * 3.7e-12,
+         "rz": 8.2e3, "gm2": 0.3e-3, "ro": 350e3}
 FREQUENCY = 10 ** np.arange(1, 9.01, 0.05)
 # the feedback resistor and the next stage's input resistor, both to virtual grounds
 LOAD = 1 / (1 / KNOWN["ri"] + 1 / KNOWN["rin"])
@@ -50,6 +50,20 @@ def test_ac_fit_recovers_known_parameters():
         assert fitted[name] == pytest.approx(KNOWN[name], rel=0.03), name
     assert fitted["ri"] / fitted["rin"] == pytest.approx(2.182, rel=1e-3)
     assert fitted["ri"] * fitted["ci"] == pytest.approx(0.3633e-6, rel=1e-3)
+
+
+def test_ac_fit_frees_the_miller_capacitor_for_a_weak_output_stage(capsys):
+    weak = dict(KNOWN, cc=20e-12, gm1=0.8e-3, gm2=50e-6)
+    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(weak, FREQUENCY))
+    assert "free Miller" in capsys.readouterr().err
+    for name in ("cc", "gm1", "gm2"):
+        assert fitted[name] == pytest.approx(weak[name], rel=0.03), name
+
+
+def test_ac_fit_holds_the_drawn_miller_capacitor(capsys):
+    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(KNOWN, FREQUENCY))
+    assert "drawn Miller" in capsys.readouterr().err
+    assert fitted["cc"] / fitted["ci"] == pytest.approx(fit_integrator.MILLER_OVER_CI, rel=1e-9)
 
 
 def test_ac_fit_refuses_a_non_inverting_stage():

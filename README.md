@@ -134,6 +134,6 @@ The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice wit
 The list that CI prints is signoff/pending. It holds one row: the charge amplifier's open-loop gain (a row of this project, 80 dB) reaches only 78.5 dB at ss_cold, 79.1 dB at ss_hot, 74.3 dB at ss_rclow_cold and 75.3 dB at ff_rchigh_hot_1v7, and three attempts are recorded in doc/notes/csa_pz-ss-cold-gain.md. Every part of the specification is built.
 
 These are open but are no rows:
-- The channel model is exact only up to about full scale. The review of the model (doc/design_review.rst, M1 to M3) found that its integrators' stage split is fitted freely, so slewing at the sink limit is not modelled, and that the CSA does not clip at `x`. Overload recovery and charges above about 1.5 times full scale need the transistors, as the datasheet says.
+- The channel model is exact only up to about full scale. The review of the model (doc/design_review.rst, M1 to M3) found that its integrators slew without the first stage's current limit, that its CSA does not clip at `x`, and that it reads linear up to 40 fC at tt where the transistors stop at 33 fC. Overload recovery and charges above about 1.5 times full scale need the transistors, as the datasheet says.
 - The crossings (doc/crossings.rst) are run by `make crossings`, not by CI.
 - The diffusion resistance of the folding sinks' drain contacts is estimated (14 to 21 mV) but not simulated, because the extraction is capacitance only.
