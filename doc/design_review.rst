@@ -269,8 +269,8 @@ simulated as extracted, on 2026-12-24.
        The model testbench takes about 3 minutes a corner, most of it in the
        block runs, and runs again at every corner for the integrator fault.
      - ``bash .ci/run`` in a fresh clone with an empty HOME: 213 s on 8 cores
-       with seven corners before the model testbench, and 981 s with it
-       (commit cf6ff71), inside the 30-minute aim (README, section
+       with seven corners before the model testbench, and 831 s with it
+       (commit 77acce3), inside the 30-minute aim (README, section
        Continuous integration).
 
 Review of the plan with the drawn core
@@ -391,14 +391,13 @@ range testbench of benches/datasheet.toml.
        ff_rchigh_hot_1v7. The first stage's current limit is not modelled,
        and the datasheet limits the model to charges up to about 1.5 times
        full scale.
-     - The model testbench at every corner, with the drawn Miller capacitor:
-       peak error 0.04 to 0.35%. The model testbench on a copy with the
-       planted fault, at every corner: model_linearity_64 reads 13.9 to 41.4%
-       of full scale. The transistors' 20 fC pulse with the fault oscillates
-       and cannot be measured at tt, ss_cold and ss_hot, and at the other
-       four corners the model's peak differs from the transistors' by 2.8 to
-       48%. Runs of 2026-12-25 by ``signoff sim``; the sign-off's own figures
-       are in the README.
+     - The clean-clone CI at commit 77acce3: the model testbench at every
+       corner with the drawn Miller capacitor gives a peak error of 0.04 to
+       0.35%, and the fault run of the integrator sink fault reads
+       model_linearity_64 at 13.9 to 45.0% of full scale. The transistors'
+       20 fC pulse with the fault oscillates and cannot be measured at tt,
+       ss_cold and ss_hot, and at the other four corners the model's peak
+       differs from the transistors' by 2.8 to 48.6%.
    * - M2
      - The model clips the follower but not ``x``, so at 1 pC its ``x``
        reaches 4.9 V and its output recovers in 3.4 us, where the

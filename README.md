@@ -12,7 +12,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 ## Results
 
-These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and signoff/nephos.toml, as CI runs it), in a clean clone of this repository at commit cf6ff71 on 2026-12-25. The drawn core csa_core is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics. The sign-off's own tables label the channel's rows "on the schematic", because that configuration is of kind models and only one of its cells is drawn. The run's netlists hold csa_core as Magic extracted it, and its notes name bias, integrator and csa_bias as the cells simulated from SPICE. Worst means the worst of seven corners: the five of the specification and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, where the peaking time is shortest and longest (doc/crossings.rst). The baseline rows use 30 mismatch samples at each corner.
+These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and signoff/nephos.toml, as CI runs it), in a clean clone of this repository at commit 77acce3 on 2026-12-25. The drawn core csa_core is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics. The sign-off's own tables label the channel's rows "on the schematic", because that configuration is of kind models and only one of its cells is drawn. The run's netlists hold csa_core as Magic extracted it, and its notes name bias, integrator and csa_bias as the cells simulated from SPICE. Worst means the worst of seven corners: the five of the specification and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, where the peaking time is shortest and longest (doc/crossings.rst). The baseline rows use 30 mismatch samples at each corner.
 
 | row | limit | worst | where | unit |
 |---|---|---|---|---|
@@ -33,12 +33,12 @@ These figures come from `make signoff` (`signoff run` on signoff/csa_pz.toml and
 | settling after power-up | at most 500 | 273 | ss_cold | us |
 | drawn core's loop alone (signoff/csa_pz.toml) | at least 45 | 65.5 | ss_hot | deg |
 | CSA open-loop gain (row of this project) | at least 80 | 74.3, missed | ss_rclow_cold | dB |
-| model's 20 fC peak against the transistors' | at most 3 | 0.37 | ff_hot | % |
+| model's 20 fC peak against the transistors' | at most 3 | 0.35 | ss_rclow_cold | % |
 | model's nonlinearity, 64 charges (row of this project, model figure) | at most 1 | 0.101 | ff_cold | % FS |
 
 The drawn core alone (signoff/csa_pz.toml) passes DRC in KLayout and Magic with zero errors and matches its schematic in LVS. Its loop, broken at the `x` port pair with the 10 pF detector, its bias and the first integrator's input leg, keeps 65.5 to 71.9 degrees over the five corners on the extracted netlist.
 
-At tt the channel gives 396.7 mV (19.84 mV/fC), peaks at 1.929 us and has 340.8 e- of noise. The CSA open-loop gain is 78.5 dB at ss_cold, 79.1 dB at ss_hot, 74.3 dB at ss_rclow_cold and 75.3 dB at ff_rchigh_hot_1v7. A 1 mV supply step reads as 10.04 to 10.31 fC at the input, because the input transistor's source is the vdd pin. The stretch rows read 389.5 e- against 250 e- (missed) and 0.094% against 0.5% (met). The Verilog-A model's 20 fC peak lies between 0.01% below and 0.37% above the transistors' at the seven corners, and its nonlinearity over 64 charges is 0.011 to 0.101% of full scale (doc/datasheet.md, section Dynamic range).
+At tt the channel gives 396.7 mV (19.84 mV/fC), peaks at 1.929 us and has 340.8 e- of noise. The CSA open-loop gain is 78.5 dB at ss_cold, 79.1 dB at ss_hot, 74.3 dB at ss_rclow_cold and 75.3 dB at ff_rchigh_hot_1v7. A 1 mV supply step reads as 10.04 to 10.31 fC at the input, because the input transistor's source is the vdd pin. The stretch rows read 389.5 e- against 250 e- (missed) and 0.094% against 0.5% (met). The Verilog-A model's 20 fC peak lies between 0.04% below and 0.35% above the transistors' at the seven corners, and its nonlinearity over 64 charges is 0.011 to 0.101% of full scale (doc/datasheet.md, section Dynamic range).
 
 ![Output for 20 fC at the five corners](doc/pulse_corners.png)
 
@@ -119,7 +119,7 @@ The project's own ngspice runs (gm/ID tables, noise breakdown) start ngspice wit
 
 ## Continuous integration
 
-`bash .ci/run` in a fresh clone with an empty HOME took 981 s (16 min 21 s) on this machine's 8 cores on 2026-12-25 (commit cf6ff71). The channel's rows took 438 s, of which the model testbench is the longest at about 3 min per corner, and the two planted faults 488 s, most of it the model testbench rerun at every corner for the integrator fault. The drawn core's configuration took about 20 s. Before the model was added, the same flow took 213 s (commit 7df18d4).
+`bash .ci/run` in a fresh clone with an empty HOME took 831 s (13 min 51 s) on this machine's 8 cores on 2026-12-25 (commit 77acce3). The channel's rows took 382 s, of which the model testbench is the longest at about 3 min per corner, and the two planted faults 401 s, most of it the model testbench rerun at every corner for the integrator fault. The drawn core's configuration took about 20 s. Before the model was added, the same flow took 213 s (commit 7df18d4).
 
 ## Design documents
 

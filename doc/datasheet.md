@@ -55,7 +55,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 ## Results by corner
 
-The table gives every judged figure at the seven corners of the sign-off: the five of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C) and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, which give the shortest and the longest peaking time. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit cf6ff71 on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
+The table gives every judged figure at the seven corners of the sign-off: the five of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C) and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, which give the shortest and the longest peaking time. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit 77acce3 on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
 
 | figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_rclow_cold | ff_rchigh_hot_1v7 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The table gives every judged figure at the seven corners of the sign-off: the fi
 | integrator phase margin | deg | extracted | 83.1 | 90.5 | 88.5 | 76.9 | 76.2 | 80.8 | 85.8 |
 | bias after power-up | uA | extracted | 5.15 | 3.84 | 5.01 | 5.55 | 7.29 | 5.74 | 4.79 |
 | settling after power-up | us | extracted | 155 | 273 | 246 | 60 | 27 | 133 | 252 |
-| model peak error | % | model | 0.16 | 0.07 | 0.25 | 0.01 | 0.37 | 0.34 | 0.31 |
+| model peak error | % | model | 0.16 | 0.07 | 0.26 | 0.04 | 0.34 | 0.35 | 0.32 |
 | model nonlinearity, 64 charges | % FS | model | 0.024 | 0.031 | 0.065 | 0.101 | 0.042 | 0.066 | 0.011 |
 
 The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain row (80 dB) is the project's own and is not met at four corners; it sets the charge deficit, which the gain rows already include.
@@ -110,12 +110,12 @@ The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of t
 | corner | transistors' peak (mV) | model's peak (mV) | difference (%) | transistors' peaking (us) | model's peaking (us) | transistors, 8 charges (% FS) | model, 8 charges (% FS) | model, 64 charges (% FS) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 396.7 | 397.4 | +0.16 | 1.929 | 1.925 | 0.057 | 0.021 | 0.024 |
-| ss_cold | 352.6 | 352.8 | +0.07 | 2.394 | 2.385 | 0.018 | 0.027 | 0.031 |
-| ss_hot | 353.1 | 353.9 | +0.25 | 2.487 | 2.484 | 0.088 | 0.058 | 0.065 |
-| ff_cold | 448.7 | 448.6 | -0.01 | 1.455 | 1.451 | 0.019 | 0.016 | 0.101 |
-| ff_hot | 445.2 | 446.8 | +0.37 | 1.519 | 1.517 | 0.094 | 0.035 | 0.042 |
-| ss_rclow_cold | 440.2 | 441.7 | +0.34 | 1.410 | 1.405 | 0.033 | 0.057 | 0.066 |
-| ff_rchigh_hot_1v7 | 351.9 | 353.0 | +0.31 | 2.585 | 2.582 | 0.094 | 0.009 | 0.011 |
+| ss_cold | 352.6 | 352.9 | +0.07 | 2.394 | 2.386 | 0.018 | 0.027 | 0.031 |
+| ss_hot | 353.1 | 354.0 | +0.26 | 2.487 | 2.485 | 0.088 | 0.058 | 0.065 |
+| ff_cold | 448.7 | 448.5 | -0.04 | 1.455 | 1.450 | 0.019 | 0.016 | 0.101 |
+| ff_hot | 445.2 | 446.7 | +0.34 | 1.519 | 1.516 | 0.094 | 0.035 | 0.042 |
+| ss_rclow_cold | 440.2 | 441.8 | +0.35 | 1.410 | 1.405 | 0.033 | 0.057 | 0.066 |
+| ff_rchigh_hot_1v7 | 351.9 | 353.0 | +0.32 | 2.585 | 2.582 | 0.094 | 0.009 | 0.011 |
 
 ![Model linearity at tt with the eight transistor points](model_linearity.png)
 
@@ -135,7 +135,7 @@ The input transistor's source is the `vdd` pin, so a supply step looks like char
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.37% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
+Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.35% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
 
 The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so at tt the transistors leave 1% nonlinearity at 34 fC and the model only above 40 fC (0.18% up to 40 fC). Its CSA does not clip at `x`, so it recovers from a large overload faster than the transistors. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
