@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, post
 from .pulses import find_pulses, one_pulse, pulse_heights
 from .waves import WaveError, column, read_figures, read_table
 
@@ -49,11 +49,7 @@ def label(number):
 
 def enc_point(noise_table, pulse_table):
     """Equivalent noise charge from one noise spectrum and one test pulse."""
-    noise_rms = measure.integrated_rms(column(noise_table, "frequency"), column(noise_table, "onoise_spectrum"))
-    time = column(pulse_table, "time")
-    charge, arrival = one_pulse(time, column(pulse_table, "i(vq)"))
-    height, _, _ = measure.peak(time, column(pulse_table, "v(out)"), arrival)
-    return measure.enc_electrons(noise_rms, height, charge)
+    return post.enc(noise_table, pulse_table)[0]
 
 
 def enc_points(folder):

@@ -1,16 +1,14 @@
 """Charge amplifier and pole-zero model fit."""
 
-import shutil
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from nephos.corners import run_ngspice
+from nephos.blocks import run_decks
 from nephos.measure import MeasureError, tian_loop_gain
 from nephos.waves import WaveError, column, read_table
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches" / "model"
 DECKS = {"csa_step.spice": ["csa_edge.txt", "csa_step.txt"],
          "csa_loop.spice": ["csa_loop.txt"],
          "csa_dc.spice": ["csa_leakage.txt"]}
@@ -50,23 +48,7 @@ class FitError(RuntimeError):
 
 def simulate(folder):
     """Run the block's step, loop and leakage decks in a corner folder."""
-    folder = Path(folder)
-    for name in ("header.spice", "cells.spice", "csa_pz.spice"):
-        if not (folder / name).is_file():
-            raise FitError(f"{folder}: no {name}")
-    for deck, tables in DECKS.items():
-        log = deck.replace(".spice", ".log")
-        shutil.copy(BENCHES / deck, folder / deck)
-        for table in tables:
-            (folder / table).unlink(missing_ok=True)
-        print(f"{folder.name}: running {deck}", flush=True)
-        try:
-            run_ngspice(folder, deck, log)
-        except SystemExit as error:
-            raise FitError(str(error)) from None
-        for table in tables:
-            if not (folder / table).is_file():
-                raise FitError(f"{deck} wrote no {table}; see {folder / log}")
+    run_decks(folder, DECKS, ("header.spice", "cells.spice", "csa_pz.spice"), FitError)
 
 
 def _table(path, names):

@@ -1,16 +1,14 @@
 """Integrator model fit"""
 
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from nephos.corners import run_ngspice
+from nephos.blocks import run_decks
 from nephos.waves import WaveError, column, read_table
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches" / "model"
 DECKS = {"integrator_ac.spice": "integrator_ac.txt", "integrator_dc.spice": "integrator_dc.txt"}
 
 # wire estimate on the output and on the load's output in the block decks
@@ -55,22 +53,7 @@ class FitError(RuntimeError):
 
 def simulate(folder):
     """Run the block decks in a corner folder that holds header.spice and cells.spice."""
-    folder = Path(folder).resolve()
-    for name in ("header.spice", "cells.spice"):
-        if not (folder / name).is_file():
-            raise FitError(f"{folder}: no {name}")
-
-    for deck, table in DECKS.items():
-        shutil.copy(BENCHES / deck, folder / deck)
-        # drop an old table, because ngspice exits cleanly when a write fails
-        (folder / table).unlink(missing_ok=True)
-        print(f"running {deck} in {folder}", file=sys.stderr, flush=True)
-        try:
-            run_ngspice(folder, deck, deck.replace(".spice", ".log"))
-        except SystemExit as error:
-            raise FitError(str(error)) from None
-        if not (folder / table).is_file():
-            raise FitError(f"{deck} wrote no {table}; see {folder / deck.replace('.spice', '.log')}")
+    run_decks(folder, {deck: [table] for deck, table in DECKS.items()}, ("header.spice", "cells.spice"), FitError)
 
 
 # small-signal model

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import fit_csa, fit_integrator, measure, post
 from .corners import run_ngspice
-from .pulses import find_pulses
+from .pulses import pulse_heights
 from .waves import WaveError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,14 +88,7 @@ def sweep_heights(table):
     The rise, not the checked peak, is taken, so that a channel that distorts its
     pulses still gives a nonlinearity.
     """
-    time, out = column(table, "time"), column(table, "v(out)")
-    pulses = find_pulses(time, column(table, "i(vq)"))
-    charges, heights = [], []
-    for index, (charge, arrival) in enumerate(pulses):
-        until = pulses[index + 1][1] - 0.6e-6 if index + 1 < len(pulses) else time[-1]
-        charges.append(charge * 1e15)
-        heights.append(measure.rise(time, out, arrival, until) * 1e3)
-    return np.array(charges), np.array(heights)
+    return pulse_heights(column(table, "time"), column(table, "v(out)"), column(table, "i(vq)"), height=measure.rise)
 
 
 def peak_error_pct(model_mv, transistor_mv):
@@ -172,6 +165,15 @@ def prepare(folder, header, netlist):
     return folder
 
 
+def model_folder(folder, name):
+    """A run folder with the channel model and its fitted cards."""
+    target = folder / name
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / "channel_model.spice", target)
+    shutil.copy(folder / "model_cards.spice", target)
+    return target
+
+
 def compile_models(folder):
     """Compile each Verilog-A module into the run folder."""
     paths = []
@@ -193,10 +195,7 @@ def run_pair(folder, bench, header, netlist, params_lines, osdi):
     print(f"model: {bench} through the transistors", file=sys.stderr, flush=True)
     run_ngspice(transistor, f"{bench}.spice", "run.log")
 
-    model = folder / f"model_{bench}"
-    model.mkdir(parents=True, exist_ok=True)
-    shutil.copy(folder / "channel_model.spice", model)
-    shutil.copy(folder / "model_cards.spice", model)
+    model = model_folder(folder, f"model_{bench}")
     (model / f"{bench}.spice").write_text(as_model(deck, params_lines, osdi))
     print(f"model: {bench} through the model", file=sys.stderr, flush=True)
     run_ngspice(model, f"{bench}.spice", "run.log")
@@ -204,10 +203,7 @@ def run_pair(folder, bench, header, netlist, params_lines, osdi):
 
 
 def run_sweep(folder, params_lines, osdi):
-    sweep = folder / "model_sweep"
-    sweep.mkdir(parents=True, exist_ok=True)
-    shutil.copy(folder / "channel_model.spice", sweep)
-    shutil.copy(folder / "model_cards.spice", sweep)
+    sweep = model_folder(folder, "model_sweep")
     (sweep / "sweep.spice").write_text(sweep_deck(sweep_charges(), params_lines, osdi))
     print(f"model: {SWEEP_COUNT}-amplitude sweep", file=sys.stderr, flush=True)
     run_ngspice(sweep, "sweep.spice", "run.log")

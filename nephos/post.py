@@ -52,18 +52,18 @@ def linearity(folder):
     return figures
 
 
-def noise(folder):
-    spectrum = read_table(folder / "noise.txt")
+def enc(spectrum, table):
+    """Equivalent noise charge and output noise in V rms, from a noise spectrum and a test pulse."""
     noise_rms = measure.integrated_rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
-
-    table = read_table(folder / "noise_pulse.txt")
     time = column(table, "time")
     charge, arrival = one_pulse(time, column(table, "i(vq)"))
     height, _, _ = measure.peak(time, column(table, "v(out)"), arrival)
-    return {
-        "enc_e": measure.enc_electrons(noise_rms, height, charge),
-        "output_noise_uv": noise_rms * 1e6,
-    }
+    return measure.enc_electrons(noise_rms, height, charge), noise_rms
+
+
+def noise(folder):
+    enc_e, noise_rms = enc(read_table(folder / "noise.txt"), read_table(folder / "noise_pulse.txt"))
+    return {"enc_e": enc_e, "output_noise_uv": noise_rms * 1e6}
 
 
 def baseline(folder):

@@ -44,12 +44,19 @@ def one_pulse(time, current):
     return pulses[0]
 
 
-def pulse_heights(time, out, current, threshold=2e-3):
-    """Charge in fC and peak height in mV of each pulse, each peak sought before the next arrival."""
+def peak_height(time, out, arrival, until):
+    return peak(time, out, arrival, until)[0]
+
+
+def pulse_heights(time, out, current, threshold=2e-3, height=peak_height):
+    """Charge in fC and height in mV of each pulse, each height sought before the next arrival.
+
+    height(time, out, arrival, until) measures one pulse, in volts.
+    """
     pulses = find_pulses(time, current, threshold)
     charges, heights = [], []
     for index, (charge, arrival) in enumerate(pulses):
         until = pulses[index + 1][1] - 0.6e-6 if index + 1 < len(pulses) else time[-1]
         charges.append(charge * 1e15)
-        heights.append(peak(time, out, arrival, until)[0] * 1e3)
+        heights.append(height(time, out, arrival, until) * 1e3)
     return np.array(charges), np.array(heights)
