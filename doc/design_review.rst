@@ -90,9 +90,12 @@ Faults of the plan
    * - D9
      - A single-pole CSA model misses the transistors by 2% to 20%.
      - blocks model_agreement
-     - Not built yet. The model must carry Rf as an eight-section RC line.
-     - None yet. The model and its testbench are open items
-       (verilog_a_model, nephos:spec:model_agreement).
+     - The CSA model (model/csa_pz.va) has a transconductance behind one
+       pole and a pole pair, Cf, and Rf as an eight-section RC line, all
+       fitted from block runs at the corner.
+     - Model testbench at every corner (row model_agreement): the model's
+       20 fC peak lies 0.04% below to 0.35% above the transistors' in the
+       clean-clone CI at commit 77acce3.
    * - D10
      - The input's source is the vdd pin, so a supply step looks like charge.
      - degrades margin
@@ -406,8 +409,11 @@ range testbench of benches/datasheet.toml.
      - Open. The fix is to limit ``x`` to the CSA's range at the corner.
        The datasheet gives the transistors' recovery after 200 fC (9.2 us at
        tt) and sends overload studies to the transistors.
-     - None yet. The proposed test is one 1 pC pulse through model and
-       transistors at ff_hot and ss_cold, with the recovery times within 10%.
+     - A hand run of the model testbench's pulse deck at 200 fC at tt, with
+       the fitted cards of the clean-clone run at commit 77acce3: +889 mV and
+       back within 4 mV after 9.41 us, against +890 mV and 9.16 us on the
+       transistors (recovery testbench of benches/datasheet.toml). The 1 pC
+       case itself was not run.
    * - M3
      - Each model stage clips at the level of its DC sweep (+0.89 and
        -0.45 V at tt), but in the channel the last integrator's output stops

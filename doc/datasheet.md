@@ -137,7 +137,7 @@ The model in model/ is for system simulation. It runs the 20 fC pulse through th
 
 Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.35% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
 
-The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so at tt the transistors leave 1% nonlinearity at 34 fC and the model only above 40 fC (0.18% up to 40 fC). Its CSA does not clip at `x`, so it recovers from a large overload faster than the transistors. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
+The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so at tt the transistors leave 1% nonlinearity at 34 fC and the model only above 40 fC (0.18% up to 40 fC). Its CSA does not clip at `x`. After 200 fC it still recovers like the transistors (9.4 against 9.2 us at tt, a hand run of the model's pulse testbench), but for larger overloads the review of the model estimates that it recovers faster than they do. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
 ## Layout
 
