@@ -1,6 +1,7 @@
-"""Channel figures at the crossings of the specification's ranges."""
+"""Channel figures over the grid of the specification's ranges."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -9,100 +10,167 @@ from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "benches/crossings.toml"
-LIMITS = ROOT / "signoff" / "nephos.limits.toml"
+CONFIG = ROOT / "benches" / "crossings.toml"
+LIMITS = [ROOT / "signoff" / "nephos.limits.toml", ROOT / "signoff" / "nephos.toml"]
+SIGNOFF = ROOT / "signoff" / "nephos.toml"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
-BENCHES = ["pulse", "linearity", "noise", "baseline", "power", "csa_loop", "dummy_loop", "integrator_loop", "startup"]
+BENCHES = ["pulse", "noise", "baseline", "csa_loop", "dummy_loop", "integrator_loop", "startup"]
 
-# judged figures, in the order of the table
+# grid axes
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+PASSIVES = [("typ", None, None), ("low", "low", "low"), ("high", "high", "high"),
+            ("rlow_chigh", "low", "high"), ("rhigh_clow", "high", "low")]
+TEMPERATURES = [(-20, "cold"), (85, "hot")]
+SUPPLIES = [1.7, 1.9]
+
+# figures of the grid table, in order
 COLUMNS = [
-    ("pulse", "peak_mv", "peak (mV)", 1), ("pulse", "peaking_us", "peaking (us)", 3),
-    ("pulse", "undershoot_pct", "undershoot (%)", 2), ("pulse", "max_stage_swing_mv", "swing (mV)", 1),
-    ("linearity", "inl_pct", "INL (% FS)", 3), ("noise", "enc_e", "ENC (e-)", 1),
-    ("baseline", "offset_mv", "baseline (mV)", 1), ("power", "power_mw", "power (mW)", 3),
-    ("csa_loop", "phase_margin_deg", "CSA PM (deg)", 1), ("csa_loop", "loop_gain_csa_db", "CSA A0 (dB)", 1),
-    ("dummy_loop", "phase_margin_deg", "dummy PM (deg)", 1), ("integrator_loop", "phase_margin_deg", "int. PM (deg)", 1),
-    ("startup", "bias_ua", "bias (uA)", 2), ("startup", "settle_us", "settle (us)", 0),
+    ("pulse", "peak_mv", "peak (mV)", 1), ("pulse", "gain_mv_per_fc", "gain (mV/fC)", 2),
+    ("pulse", "peaking_us", "peaking (us)", 3), ("pulse", "undershoot_pct", "undershoot (%)", 2),
+    ("pulse", "max_stage_swing_mv", "swing (mV)", 1), ("noise", "enc_e", "ENC (e-)", 1),
+    ("baseline", "offset_mv", "baseline (mV)", 1), ("csa_loop", "phase_margin_deg", "CSA PM (deg)", 1),
+    ("csa_loop", "loop_gain_csa_db", "CSA A0 (dB)", 1), ("dummy_loop", "phase_margin_deg", "dummy PM (deg)", 1),
+    ("integrator_loop", "phase_margin_deg", "int. PM (deg)", 1), ("startup", "bias_ua", "bias (uA)", 2),
+    ("startup", "settle_us", "settle (us)", 0),
 ]
-STATISTIC = {"baseline": "offset_mv"}
-FIGURES = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) .* at (\w+)")
+FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) .* at (\w+)(; (\d+) values from [^\s,]+ to [^\s,]+(, (\d+) outside)?)?")
+THIN_PERCENT, THIN_DEGREES = 2.0, 3.0
 
 
 class CrossingError(Exception):
     pass
 
 
-def crossing_names():
-    with open(ROOT / CONFIG, "rb") as handle:
-        own = tomllib.load(handle)["corner"]
-    return [entry["name"] for entry in own]
+def grid():
+    """Every point of the grid as a sign-off corner."""
+    points = []
+    for process in PROCESSES:
+        for passives, res, cap in PASSIVES:
+            for temp, word in TEMPERATURES:
+                for vdd in SUPPLIES:
+                    point = dict(name=f"{process}_{passives}_{word}_{vdd:.1f}".replace(".", "v"),
+                                 process=process, vdd=vdd, temp=temp)
+                    if res:
+                        point.update(res=res, cap=cap)
+                    point["params"] = {"vref": round(vdd / 2, 3)}
+                    points.append(point)
+    return points
 
 
-def unjudged_rows():
-    """Stretch rows, and rows held at typical only whose figure no project row holds everywhere."""
-    with open(LIMITS, "rb") as handle:
-        locked = tomllib.load(handle)["spec"]
-    with open(ROOT / "signoff" / "nephos.toml", "rb") as handle:
-        everywhere = {row["figure"] for row in tomllib.load(handle).get("spec", []) if len(row.get("corners", "all")) > 1}
-    return {row["name"] for row in locked
-            if row.get("stretch") or row.get("corners") == ["tt"] and row["figure"] not in everywhere}
+def config_text(points):
+    lines = ["# Grid of the specification's ranges, run by make crossings and never by CI.",
+             "# Typed out by nephos/crossings.py (make crossings-config); change the axes there.",
+             'include = ["signoff/nephos.limits.toml", "benches/channel.toml"]']
+    for point in points:
+        lines += ["", "[[corner]]", f'name = "{point["name"]}"', f'process = "{point["process"]}"',
+                  f"vdd = {point['vdd']}", f"temp = {point['temp']}"]
+        if "res" in point:
+            lines += [f'res = "{point["res"]}"', f'cap = "{point["cap"]}"']
+        lines.append(f"params = {{vref = {point['params']['vref']}}}")
+    return "\n".join(lines) + "\n"
 
 
-def parse(bench, text):
-    """Figures and row verdicts by corner from the printout of one signoff sim run."""
-    figures, verdicts = {}, {}
+def limits(paths=LIMITS):
+    """Rows held at every corner, by figure: (row, min, max, unit)."""
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                # mismatch rows need samples, which the grid leaves out
+                if row.get("stretch") or "samples" in row or "corners" in row and len(row["corners"]) < 5:
+                    continue
+                rows.append((row["name"], row["figure"], row.get("min"), row.get("max"), row.get("unit", "")))
+    return rows
+
+
+def margin(value, low, high, unit):
+    """Distance to the nearer limit, in degrees for a phase margin and in % of the limit otherwise."""
+    distances = []
+    if low is not None:
+        distances.append(value - low if unit == "deg" else 100 * (value - low) / abs(low))
+    if high is not None:
+        distances.append(high - value if unit == "deg" else 100 * (high - value) / abs(high))
+    return min(distances)
+
+
+def thin(value, unit):
+    return value < (THIN_DEGREES if unit == "deg" else THIN_PERCENT)
+
+
+def parse(text):
+    """Figures by bench and point, and the sign-off's count of points outside each row."""
+    figures, outside = {}, {}
     for line in text.splitlines():
-        match = FIGURES.match(line)
-        if match and match[1] == bench:
-            values = {}
-            # a mismatch run prints ranges, and its judged figure comes from the row below
-            for item in ([] if match[3] else match[4].split(", ")):
-                name, _, value = item.partition("=")
-                number = re.fullmatch(r"-?[\d.]+(e[-+]?\d+)?", value)
-                if not number:
-                    raise CrossingError(f"{bench} at {match[2]}: unreadable figure {item!r}")
-                values[name] = float(value)
-            figures[match[2]] = values
-            continue
         match = ROW.match(line)
         if match:
-            verdicts.setdefault(match[4], []).append((match[1], match[2] == "met", float(match[3])))
-            if "3sigma" in line:
-                figures.setdefault(match[4], {})[STATISTIC[bench]] = float(match[3])
+            outside[match[1]] = int(match[8] or 0) if match[5] else int(match[2] == "missed")
+            continue
+        match = FIGURES.match(line)
+        if match and match[1] in BENCHES:
+            values = {}
+            for item in match[3].split(", "):
+                name, _, value = item.partition("=")
+                if not re.fullmatch(r"-?[\d.]+(e[-+]?\d+)?", value):
+                    raise CrossingError(f"{match[1]} at {match[2]}: unreadable figure {item!r}")
+                values[name] = float(value)
+            figures.setdefault(match[1], {})[match[2]] = values
     if not figures:
-        raise CrossingError(f"{bench}: the run printed no figures")
-    return figures, verdicts
+        raise CrossingError("the run printed no figures")
+    return figures, outside
 
 
-def printed(bench, corner, text):
-    """Whether a run's printout holds the bench's figures at this corner."""
-    return re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}( mismatch)?:", text) is not None
+def judge(figures, names, rows):
+    """Margins of every row at every point, and the worst point of each row."""
+    margins, worst = {}, []
+    for row, figure, low, high, unit in rows:
+        bench, name = figure.split(".")
+        if bench not in BENCHES:
+            continue
+        found = []
+        for point in names:
+            value = figures.get(bench, {}).get(point, {}).get(name)
+            if value is None:
+                raise CrossingError(f"{figure} has no figure at {point}")
+            left = margin(value, low, high, unit)
+            margins.setdefault(point, {})[row] = (value, left, unit)
+            found.append((left, point, value))
+        left, point, value = min(found)
+        worst.append((row, figure, low, high, unit, point, value, left, sum(1 for item in found if item[0] < 0)))
+    return margins, worst
 
 
-def run(bench, schematic, corner=None):
-    command = ["signoff", "sim", CONFIG, bench] + (["--schematic"] if schematic else []) + (["--corner", corner] if corner else [])
-    print("running", " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # a missed row ends the run with an error code, after its figures
-    if done.returncode != 0 and not re.search(r"(?m)^row \w+, missed", done.stdout):
-        raise CrossingError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
+def check_counts(worst, outside):
+    """The points found outside each locked row must agree with the sign-off's own count."""
+    locked = {row[0] for row in limits(LIMITS[:1])}
+    for row, _, _, _, _, point, _, _, count in worst:
+        if row not in locked:
+            continue
+        if row not in outside:
+            raise CrossingError(f"the sign-off printed no verdict for row {row}")
+        if outside[row] != count:
+            raise CrossingError(f"row {row}: {count} points outside here, {outside[row]} by the sign-off")
 
 
-def table(figures, verdicts, names, unjudged):
-    head = ["crossing"] + [title for _, _, title, _ in COLUMNS] + ["rows missed"]
-    rows = []
-    for corner in names:
-        cells = [corner]
-        for bench, name, _, digits in COLUMNS:
-            value = figures.get(bench, {}).get(corner, {}).get(name)
-            cells.append("no figure" if value is None else f"{value:.{digits}f}")
-        missed = sorted({row for row, met, _ in verdicts.get(corner, []) if not met and row not in unjudged})
-        absent = [title for (bench, name, title, _), cell in zip(COLUMNS, cells[1:]) if cell == "no figure"]
-        cells.append(", ".join(missed + [f"{title} not measured" for title in absent]) or "none")
-        rows.append(cells)
-    return head, rows
+def same_point(corner, point):
+    keys = ("process", "vdd", "temp")
+    return all(corner.get(key) == point.get(key) for key in keys) and \
+        corner.get("res", "typ") == point.get("res", "typ") and corner.get("cap", "typ") == point.get("cap", "typ")
+
+
+def thin_points(margins, points):
+    """Grid points where a row comes within its thin margin, and whether the sign-off runs each."""
+    corners = []
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            corners += tomllib.load(handle).get("corner", [])
+    result = []
+    for point in points:
+        rows = sorted(row for row, (_, left, unit) in margins[point["name"]].items() if thin(left, unit))
+        if rows:
+            held = [corner["name"] for corner in corners if same_point(corner, point)]
+            result.append((point["name"], rows, held[0] if held else None))
+    return result
 
 
 def rst(head, rows):
@@ -112,40 +180,96 @@ def rst(head, rows):
     return "\n".join([rule, line(head), rule] + [line(row) for row in rows] + [rule])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="run the channel testbenches at the crossings")
-    parser.add_argument("--schematic", action="store_true", help="simulate the drawn core's schematic")
-    args = parser.parse_args(argv)
-    view = "schematic" if args.schematic else "extracted"
-    names, unjudged = crossing_names(), unjudged_rows()
+def bounds(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
-    figures, verdicts = {}, {}
+
+def worst_table(worst):
+    head = ["row", "figure", "limit", "worst point", "value", "margin", "points outside"]
+    rows = [[row, figure, f"{bounds(low, high)} {unit}", point, f"{value:.4g}",
+             f"{left:.1f} deg" if unit == "deg" else f"{left:.2f} %", str(count)]
+            for row, figure, low, high, unit, point, value, left, count in worst]
+    return rst(head, rows)
+
+
+def grid_table(figures, names, margins):
+    head = ["point"] + [title for _, _, title, _ in COLUMNS] + ["rows missed"]
+    rows = []
+    for point in names:
+        cells = [point]
+        for bench, name, _, digits in COLUMNS:
+            value = figures.get(bench, {}).get(point, {}).get(name)
+            cells.append("none" if value is None else f"{value:.{digits}f}")
+        missed = sorted(row for row, (_, left, _) in margins[point].items() if left < 0)
+        cells.append(", ".join(missed) or "none")
+        rows.append(cells)
+    return rst(head, rows)
+
+
+def thin_table(found):
+    head = ["point", "rows within 2 % (3 deg)", "sign-off corner"]
+    return rst(head, [[name, ", ".join(rows), held or "not run by the sign-off"] for name, rows, held in found])
+
+
+def write_section(text, tag, body):
+    begin, end = f".. begin {tag}", f".. end {tag}"
+    if begin not in text or end not in text:
+        raise CrossingError(f"{DOCUMENT.name} has no {tag} section")
+    return text[:text.index(begin)] + "\n".join([begin, "", body, "", end]) + text[text.index(end) + len(end):]
+
+
+def run(names, jobs, schematic):
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(names),
+               "-j", str(jobs), "--samples", "0"] + (["--schematic"] if schematic else [])
+    print(f"running {len(BENCHES)} testbenches at {len(names)} points on {jobs} cores", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / "build").mkdir(exist_ok=True)
+    (ROOT / "build" / "crossings.log").write_text(done.stdout + done.stderr)
+    # a missed row ends the run with an error code, after its figures
+    if done.returncode != 0 and not re.search(r"(?m)^row \w+, missed", done.stdout):
+        raise CrossingError(f"signoff sim failed, see build/crossings.log:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the channel testbenches over the grid")
+    parser.add_argument("--config-only", action="store_true", help="write benches/crossings.toml and stop")
+    parser.add_argument("--schematic", action="store_true", help="simulate the drawn core's schematic")
+    parser.add_argument("--points", help="these grid points only, with commas, and no document")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    points = grid()
+    CONFIG.write_text(config_text(points))
+    print(f"wrote {CONFIG.relative_to(ROOT)} with {len(points)} points")
+    if args.config_only:
+        return 0
+    names = args.points.split(",") if args.points else [point["name"] for point in points]
+
     try:
-        for bench in BENCHES:
-            # a bench whose rows name fewer corners runs at each crossing alone
-            texts = [run(bench, args.schematic)]
-            texts += [run(bench, args.schematic, corner) for corner in names if not printed(bench, corner, texts[0])]
-            found, judged = parse(bench, "\n".join(texts))
-            figures[bench] = found
-            for corner, rows in judged.items():
-                verdicts.setdefault(corner, []).extend(rows)
+        figures, outside = parse(run(names, args.jobs, args.schematic))
+        margins, worst = judge(figures, names, limits())
+        check_counts(worst, outside)
+        for row, figure, _, _, unit, point, value, left, count in worst:
+            print(f"{row}: worst {value:.4g} at {point}, margin {left:.2f}{' deg' if unit == 'deg' else ' %'}, {count} outside")
+        if args.points:
+            return 0
+        found = thin_points(margins, points)
+        view = "schematic" if args.schematic else "extracted"
+        stamp = f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` on {date.today().isoformat()}, {view} core."
+        text = DOCUMENT.read_text()
+        text = write_section(text, f"worst {view}", stamp + "\n\n" + worst_table(worst))
+        text = write_section(text, f"thin {view}", thin_table(found))
+        text = write_section(text, f"grid {view}", grid_table(figures, names, margins))
+        DOCUMENT.write_text(text)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-
-    head, rows = table(figures, verdicts, names, unjudged)
-    command = "make crossings" + (" VIEW=schematic" if args.schematic else "")
-    section = [f".. begin {view}", "", f"Made by ``{command}`` on {date.today().isoformat()}.", "", rst(head, rows), "", f".. end {view}"]
-    text = DOCUMENT.read_text()
-    begin, end = f".. begin {view}", f".. end {view}"
-    if begin not in text or end not in text:
-        print(f"crossings: {DOCUMENT} has no {view} section", file=sys.stderr)
-        return 1
-    text = text[:text.index(begin)] + "\n".join(section) + text[text.index(end) + len(end):]
-    DOCUMENT.write_text(text)
-    print(f"wrote the {view} table of {DOCUMENT}")
-    for cells in rows:
-        print(f"{cells[0]}: {cells[-1]}")
+    print(f"wrote {DOCUMENT.relative_to(ROOT)}")
+    for name, rows, held in found:
+        print(f"thin: {name} ({', '.join(rows)}): {held or 'not a sign-off corner'}")
     return 0
 
 
