@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
+.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings crossings-config model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -33,7 +33,7 @@ gmid: venv
 	$(PYTHON) -m nephos.gmid --corner $(CORNER)
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest tests
 
 # one testbench at one corner, e.g. make pulse CORNER=ss_hot
 $(BENCHES): venv layout
@@ -88,9 +88,13 @@ signoff: venv layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# every testbench at the crossings, into doc/crossings.rst (VIEW=schematic or extracted)
-crossings: venv
+# grid testbenches at every point, into doc/crossings.rst (VIEW=schematic or extracted)
+crossings: venv layout
 	$(PYTHON) -m nephos.crossings $(if $(filter schematic,$(VIEW)),--schematic)
+
+# grid configuration only, benches/crossings.toml
+crossings-config: venv
+	$(PYTHON) -m nephos.crossings --config-only
 
 # datasheet plots from the last sign-off run, into doc
 plots: venv

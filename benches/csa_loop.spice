@@ -40,5 +40,31 @@ set wr_singlescale
 set wr_vecnames
 ac dec 20 1 1g
 wrdata loop.txt v(av_csa) v(fv_csa) i(vpi_csa)
+
+* sweep smaller detectors for the least that keeps 45 degrees
+alter cdetv = 2p
+alter cdeti = 2p
+ac dec 20 1 1g
+wrdata loop_cdet_2p.txt v(av_csa) v(fv_csa) i(vpi_csa)
+alter cdetv = 3p
+alter cdeti = 3p
+ac dec 20 1 1g
+wrdata loop_cdet_3p.txt v(av_csa) v(fv_csa) i(vpi_csa)
+alter cdetv = 4p
+alter cdeti = 4p
+ac dec 20 1 1g
+wrdata loop_cdet_4p.txt v(av_csa) v(fv_csa) i(vpi_csa)
+alter cdetv = 5p
+alter cdeti = 5p
+ac dec 20 1 1g
+wrdata loop_cdet_5p.txt v(av_csa) v(fv_csa) i(vpi_csa)
+alter cdetv = 6p
+alter cdeti = 6p
+ac dec 20 1 1g
+wrdata loop_cdet_6p.txt v(av_csa) v(fv_csa) i(vpi_csa)
+alter cdetv = 8p
+alter cdeti = 8p
+ac dec 20 1 1g
+wrdata loop_cdet_8p.txt v(av_csa) v(fv_csa) i(vpi_csa)
 .endc
 .end

@@ -30,7 +30,8 @@ COLUMNS = [
     ("pulse", "max_stage_swing_mv", "swing (mV)", 1), ("noise", "enc_e", "ENC (e-)", 1),
     ("baseline", "offset_mv", "baseline (mV)", 1), ("csa_loop", "phase_margin_deg", "CSA PM (deg)", 1),
     ("csa_loop", "loop_gain_csa_db", "CSA A0 (dB)", 1), ("dummy_loop", "phase_margin_deg", "dummy PM (deg)", 1),
-    ("integrator_loop", "phase_margin_deg", "int. PM (deg)", 1), ("startup", "bias_ua", "bias (uA)", 2),
+    ("csa_loop", "cdet_min_pf", "least Cdet (pF)", 1), ("integrator_loop", "phase_margin_deg", "int. PM (deg)", 1),
+    ("startup", "bias_ua", "bias (uA)", 2),
     ("startup", "settle_us", "settle (us)", 0),
 ]
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -194,6 +195,22 @@ def worst_table(worst):
     return rst(head, rows)
 
 
+def largest(figures, names, bench, name, key=abs):
+    """The point with the largest value of an unjudged figure."""
+    found = [(key(figures[bench][point][name]), point, figures[bench][point][name]) for point in names
+             if name in figures.get(bench, {}).get(point, {})]
+    if len(found) != len(names):
+        raise CrossingError(f"{bench}.{name} is missing at {len(names) - len(found)} points")
+    return max(found)[1:]
+
+
+def extra_lines(figures, names):
+    detector_point, detector = largest(figures, names, "csa_loop", "cdet_min_pf")
+    offset_point, offset = largest(figures, names, "baseline", "offset_mv")
+    return (f"The smallest detector that keeps 45 degrees of CSA phase margin is largest at {detector_point}, "
+            f"{detector:.2f} pF. The nominal baseline, without mismatch, is largest at {offset_point}, {offset:.1f} mV.")
+
+
 def grid_table(figures, names, margins):
     head = ["point"] + [title for _, _, title, _ in COLUMNS] + ["rows missed"]
     rows = []
@@ -260,7 +277,7 @@ def main(argv=None):
         view = "schematic" if args.schematic else "extracted"
         stamp = f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` on {date.today().isoformat()}, {view} core."
         text = DOCUMENT.read_text()
-        text = write_section(text, f"worst {view}", stamp + "\n\n" + worst_table(worst))
+        text = write_section(text, f"worst {view}", stamp + "\n\n" + worst_table(worst) + "\n\n" + extra_lines(figures, names))
         text = write_section(text, f"thin {view}", thin_table(found))
         text = write_section(text, f"grid {view}", grid_table(figures, names, margins))
         DOCUMENT.write_text(text)

@@ -107,7 +107,42 @@ def loop(folder):
         figures[f"loop_gain_{name}_db"] = low
         margins.append(margin)
     figures["phase_margin_deg"] = min(margins)
+    figures.update(detector_sweep(folder, names, figures))
     return figures
+
+
+def detector_sweep(folder, names, figures):
+    """Phase margin at each detector of a sweep, and the least detector that keeps 45 degrees."""
+    found = {}
+    for path in folder.glob("loop_cdet_*p.txt"):
+        match = re.fullmatch(r"loop_cdet_(\d+)p\.txt", path.name)
+        if not match:
+            raise measure.MeasureError(f"unreadable sweep table name {path.name}")
+        table = read_table(path)
+        gains = [measure.tian_loop_gain(column(table, f"v(av_{name})"), column(table, f"v(fv_{name})"),
+                                        column(table, f"i(vpi_{name})")) for name in names]
+        found[float(match[1])] = min(measure.phase_margin(column(table, "frequency"), gain)[0] for gain in gains)
+    if not found:
+        return {}
+    swept = {f"phase_margin_cdet{value:g}p_deg": margin for value, margin in sorted(found.items())}
+    least = least_detector({**found, 10.0: figures["phase_margin_deg"]}, 45.0)
+    if least is not None:
+        swept["cdet_min_pf"] = least
+    return swept
+
+
+def least_detector(margins, bound):
+    """The smallest detector above which every swept margin holds the bound, interpolated; None if 10 pF fails."""
+    points = sorted(margins.items())
+    if points[-1][1] < bound:
+        return None
+    index = len(points) - 1
+    while index > 0 and points[index - 1][1] >= bound:
+        index -= 1
+    if index == 0:
+        return points[0][0]
+    (c0, m0), (c1, m1) = points[index - 1], points[index]
+    return c0 + (bound - m0) * (c1 - c0) / (m1 - m0)
 
 
 def startup(folder):

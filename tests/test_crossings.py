@@ -1,56 +1,102 @@
-"""Tests of the crossing report."""
+"""Tests of the grid report."""
 
 import pytest
 
 from nephos import crossings
 
-PRINTOUT = """pulse ss_cold_1v9: peak_mv=420.5, peaking_us=2.31, undershoot_pct=0.2
-pulse sf_cold: peak_mv=380.25, peaking_us=1.95, undershoot_pct=1.4
-row function_corners, met on the schematic: 420.5 mV (at least 340, at most 460) at ss_cold_1v9
-row undershoot, missed on the schematic: 1.4 % of peak (at most 1) at sf_cold
-row noise_stretch, missed on the schematic: 300 e- rms (at most 250) at sf_cold
+PRINTOUT = """pulse ss_low_cold_1v9: peak_mv=447.3, peaking_us=1.3998, undershoot_pct=0.2
+pulse ff_high_hot_1v7: peak_mv=351.9, peaking_us=2.585, undershoot_pct=1.4
+row peaking_time, missed on the schematic: 1.39981 us (at least 1.4, at most 2.6) at ss_low_cold_1v9; 2 values from 1.3998 to 2.585, 1 outside
+row undershoot, missed on the schematic: 1.4 % of peak (at most 1) at ff_high_hot_1v7; 2 values from 0.2 to 1.4, 1 outside
+row function_corners, met on the schematic: 351.9 mV (at least 340, at most 460) at ff_high_hot_1v7; 2 values from 351.9 to 447.3
 Not a sign-off.
 """
+ROWS = [("function_corners", "pulse.peak_mv", 340, 460, "mV"), ("peaking_time", "pulse.peaking_us", 1.4, 2.6, "us"),
+        ("undershoot", "pulse.undershoot_pct", None, 1.0, "% of peak")]
+NAMES = ["ss_low_cold_1v9", "ff_high_hot_1v7"]
 
 
-def test_parse_reads_each_corner():
-    figures, verdicts = crossings.parse("pulse", PRINTOUT)
-    assert figures["ss_cold_1v9"]["peak_mv"] == pytest.approx(420.5)
-    assert figures["sf_cold"]["undershoot_pct"] == pytest.approx(1.4)
-    assert verdicts["sf_cold"][0] == ("undershoot", False, pytest.approx(1.4))
-    assert verdicts["ss_cold_1v9"] == [("function_corners", True, pytest.approx(420.5))]
+def test_grid_has_every_combination_once():
+    points = crossings.grid()
+    names = [point["name"] for point in points]
+    assert len(points) == 100 and len(set(names)) == 100
+    split = next(point for point in points if point["name"] == "ff_rlow_chigh_hot_1v7")
+    assert (split["process"], split["res"], split["cap"], split["temp"], split["vdd"]) == ("ff", "low", "high", 85, 1.7)
+    assert split["params"] == {"vref": 0.85}
+    assert "res" not in next(point for point in points if point["name"] == "sf_typ_cold_1v9")
 
 
-def test_parse_takes_the_baseline_from_its_row():
-    text = ("baseline sf_hot mismatch: offset_mv=-17.7..42.8(sigma 13.4)\n"
-            "row baseline, met on the schematic: 52.49 mV (at least -80, at most 80) at sf_hot, 3sigma of 30 samples\n")
-    figures, _ = crossings.parse("baseline", text)
-    assert figures["sf_hot"] == {"offset_mv": pytest.approx(52.49)}
+def test_committed_configuration_is_the_generators():
+    assert crossings.CONFIG.read_text() == crossings.config_text(crossings.grid())
+
+
+def test_parse_reads_figures_and_counts():
+    figures, outside = crossings.parse(PRINTOUT)
+    assert figures["pulse"]["ss_low_cold_1v9"]["peaking_us"] == pytest.approx(1.3998)
+    assert figures["pulse"]["ff_high_hot_1v7"]["undershoot_pct"] == pytest.approx(1.4)
+    assert outside == {"peaking_time": 1, "undershoot": 1, "function_corners": 0}
 
 
 def test_parse_fails_on_a_garbled_figure():
     with pytest.raises(crossings.CrossingError, match="unreadable"):
-        crossings.parse("pulse", "pulse sf_cold: peak_mv=nan mV\n")
+        crossings.parse("pulse sf_typ_cold_1v7: peak_mv=nan mV\n")
 
 
 def test_parse_fails_without_figures():
     with pytest.raises(crossings.CrossingError, match="no figures"):
-        crossings.parse("pulse", "csa_loop sf_cold: phase_margin_deg=60\n")
+        crossings.parse("Not a sign-off.\n")
 
 
-def test_table_lists_misses_and_absent_figures_but_not_stretch_rows():
-    figures, verdicts = crossings.parse("pulse", PRINTOUT)
-    head, rows = crossings.table({"pulse": figures}, verdicts, ["sf_cold", "ss_cold_1v9"], {"noise_stretch"})
-    by_name = {row[0]: row for row in rows}
-    assert by_name["sf_cold"][-1].startswith("undershoot, ")
-    assert "noise_stretch" not in by_name["sf_cold"][-1]
-    assert "ENC (e-) not measured" in by_name["ss_cold_1v9"][-1]
-    assert by_name["ss_cold_1v9"][head.index("peak (mV)")] == "420.5"
+def test_margin_in_percent_and_degrees():
+    assert crossings.margin(1.414, 1.4, 2.6, "us") == pytest.approx(1.0)
+    assert crossings.margin(2.574, 1.4, 2.6, "us") == pytest.approx(1.0)
+    assert crossings.margin(390, None, 400, "e- rms") == pytest.approx(2.5)
+    assert crossings.margin(48, 45, None, "deg") == pytest.approx(3.0)
+    assert crossings.margin(1.39, 1.4, 2.6, "us") < 0
+    assert crossings.thin(2.9, "deg") and not crossings.thin(2.9, "us")
 
 
-def test_printed_tells_a_corner_from_a_longer_name():
-    text = "pulse ff_rchigh_hot_1v7: peak_mv=350\nbaseline sf_hot mismatch: offset_mv=-1..2(sigma 1)\n"
-    assert crossings.printed("pulse", "ff_rchigh_hot_1v7", text)
-    assert not crossings.printed("pulse", "ff_rchigh_hot", text)
-    assert crossings.printed("baseline", "sf_hot", text)
-    assert not crossings.printed("pulse", "sf_hot", text)
+def test_judge_picks_the_worst_point_in_either_order():
+    figures, outside = crossings.parse(PRINTOUT)
+    for names in (NAMES, NAMES[::-1]):
+        margins, worst = crossings.judge(figures, names, ROWS)
+        by_row = {entry[0]: entry for entry in worst}
+        assert by_row["peaking_time"][5] == "ss_low_cold_1v9"
+        assert by_row["undershoot"][5] == "ff_high_hot_1v7"
+        assert by_row["function_corners"][5] == "ss_low_cold_1v9"
+        assert by_row["peaking_time"][8] == 1
+        assert margins["ff_high_hot_1v7"]["undershoot"][1] == pytest.approx(-40.0)
+
+
+def test_judge_fails_on_a_missing_figure():
+    figures, _ = crossings.parse(PRINTOUT)
+    with pytest.raises(crossings.CrossingError, match="no figure"):
+        crossings.judge(figures, NAMES, [("noise", "noise.enc_e", None, 400, "e- rms")])
+
+
+def test_counts_must_agree_with_the_signoff(monkeypatch):
+    figures, outside = crossings.parse(PRINTOUT)
+    _, worst = crossings.judge(figures, NAMES, ROWS)
+    monkeypatch.setattr(crossings, "limits", lambda paths=None: ROWS)
+    crossings.check_counts(worst, outside)
+    with pytest.raises(crossings.CrossingError, match="by the sign-off"):
+        crossings.check_counts(worst, dict(outside, undershoot=0))
+    with pytest.raises(crossings.CrossingError, match="no verdict"):
+        crossings.check_counts(worst, {"peaking_time": 1})
+
+
+def test_largest_in_either_order_and_missing():
+    figures = {"baseline": {"a": {"offset_mv": -61.0}, "b": {"offset_mv": 40.0}}}
+    assert crossings.largest(figures, ["a", "b"], "baseline", "offset_mv") == ("a", -61.0)
+    assert crossings.largest(figures, ["b", "a"], "baseline", "offset_mv") == ("a", -61.0)
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.largest(figures, ["a", "b", "c"], "baseline", "offset_mv")
+
+
+def test_thin_points_name_the_signoff_corner():
+    points = [dict(name="ss_high_hot_1v7", process="ss", vdd=1.7, temp=85, res="high", cap="high"),
+              dict(name="tt_typ_cold_1v9", process="tt", vdd=1.9, temp=-20)]
+    margins = {"ss_high_hot_1v7": {"noise": (392.0, 2.0 - 0.01, "e- rms")},
+               "tt_typ_cold_1v9": {"noise": (300.0, 25.0, "e- rms"), "dummy_stability": (47.0, 2.0, "deg")}}
+    found = crossings.thin_points(margins, points)
+    assert found == [("ss_high_hot_1v7", ["noise"], "ss_hot"), ("tt_typ_cold_1v9", ["dummy_stability"], None)]

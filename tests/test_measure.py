@@ -201,6 +201,40 @@ def test_loop_post_takes_worst_in_either_order(tmp_path):
         assert worst < 40 and measure.phase_margin(frequency, gentle)[0] > 70
 
 
+
+def test_loop_post_finds_least_detector_in_the_sweep(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    steep = loop_gain(frequency, poles=(1e3, 0.5e6))
+    gentle = loop_gain(frequency, poles=(1e3, 5e6))
+    write_loops(tmp_path / "loop.txt", frequency, {"csa": gentle})
+    write_loops(tmp_path / "loop_cdet_5p.txt", frequency, {"csa": gentle})
+    write_loops(tmp_path / "loop_cdet_2p.txt", frequency, {"csa": steep})
+    figures = post.loop(tmp_path)
+    low, high = measure.phase_margin(frequency, steep)[0], measure.phase_margin(frequency, gentle)[0]
+    assert figures["phase_margin_cdet2p_deg"] == pytest.approx(low)
+    assert figures["phase_margin_cdet5p_deg"] == pytest.approx(high)
+    assert figures["cdet_min_pf"] == pytest.approx(2 + 3 * (45 - low) / (high - low))
+    assert 2 < figures["cdet_min_pf"] < 5
+
+
+def test_least_detector_in_either_order():
+    assert post.least_detector({10.0: 60, 4.0: 50, 2.0: 40}, 45) == pytest.approx(3.0)
+    assert post.least_detector({2.0: 40, 4.0: 50, 10.0: 60}, 45) == pytest.approx(3.0)
+    # a dip below the bound above a passing point sets the least from above it
+    assert post.least_detector({2.0: 50, 3.0: 40, 4.0: 50, 10.0: 60}, 45) == pytest.approx(3.5)
+    assert post.least_detector({2.0: 50, 10.0: 60}, 45) == pytest.approx(2.0)
+    assert post.least_detector({2.0: 30, 10.0: 40}, 45) is None
+
+
+def test_loop_post_refuses_garbled_sweep_name(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    gentle = loop_gain(frequency, poles=(1e3, 5e6))
+    write_loops(tmp_path / "loop.txt", frequency, {"csa": gentle})
+    write_loops(tmp_path / "loop_cdet_twop.txt", frequency, {"csa": gentle})
+    with pytest.raises(measure.MeasureError, match="sweep table"):
+        post.loop(tmp_path)
+
+
 # settling
 
 def test_settle_time_of_exponential():
