@@ -1,10 +1,11 @@
-"""Type out csa_core.spice and csa_bias.spice from the sizes below."""
+"""Type out csa_core.spice from the sizes in csa_core.toml and csa_bias.spice from the sizes below."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nephos.netlist import duplicates  # noqa: E402
+from nephos.sizes import core_sizes, mim_side as side  # noqa: E402
 
 
 def junctions(w, nf):
@@ -22,16 +23,13 @@ def mos(name, d, g, s, b, model, w, l, nf):
 
 
 P = dict(
-    m1=(80, 0.5, 4), m2=(28.8, 16, 2),
-    m3=(4, 2, 1), m4=(1.25, 2, 1), mpb=(4, 2, 1), m5=(4, 1, 1), copies=10,
+    **core_sizes(),
+    mpb=(4, 2, 1),
     mpnb=(2.705, 2, 1), mpcn=(1.68, 2, 1), mncp=(0.42, 8, 1), mpcp=(2, 2, 1),
     mcn=(32, 1, 4),
-    mf=(10, 0.5, 1), ms=(4, 2, 1), mf_units=8, ms_units=8,
-    mfd_units=12, msd_units=12, mst=(2.34, 2, 1),
-    rleg=200, rf_legs=40, filter_legs=10, cfil=99.85,
-    cunit=11.03, cpz_units=46,
-    leg=30.73, half=15.76, trim=16.37, rpz_legs=8, rin_legs=3, ri_legs=6, strings=4,
-    cc=0.5, ccd=2.0, gate_legs=20, cgate=5.0,
+    filter_legs=10, cfil=99.85,
+    trim=16.37, rin_legs=3, ri_legs=6, strings=4,
+    gate_legs=20, cgate=5.0,
 )
 folder = Path(__file__).parent
 for arg in sys.argv[1:]:
@@ -58,14 +56,10 @@ def kohm(length):
 def string(name, start, end, legs, last="half"):
     """Full legs then one shorter leg in series, with the integrators' leg."""
     nodes = [start] + [f"{name}_{i}" for i in range(1, legs + 1)] + [end]
-    rows = [f"x{name}_{i + 1} {nodes[i]} {nodes[i + 1]} vss sky130_fd_pr__res_high_po w=0.69 l={P['leg']:g}"
+    rows = [f"x{name}_{i + 1} {nodes[i]} {nodes[i + 1]} vss sky130_fd_pr__res_high_po w={P['leg_width']:g} l={P['leg']:g}"
             for i in range(legs)]
-    rows.append(f"x{name}_h {nodes[legs]} {end} vss sky130_fd_pr__res_high_po w=0.69 l={P[last]:g}")
+    rows.append(f"x{name}_h {nodes[legs]} {end} vss sky130_fd_pr__res_high_po w={P['leg_width']:g} l={P[last]:g}")
     return rows, nodes[1:-1]
-
-
-def side(pf):
-    return round((pf / 2e-3) ** 0.5 - 0.15, 2)
 
 
 def write(name, lines):
@@ -102,7 +96,7 @@ add([""])
 add(["* feedback line", "* Keep Rf as its 40 legs of 200 kOhm, because the line sets the step shape and decay."])
 nodes = ["xf"] + [f"rf{i}" for i in range(1, int(P["rf_legs"]))] + ["in"]
 for i in range(int(P["rf_legs"])):
-    core.append(f"xrf{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
+    core.append(f"xrf{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w={P['rf_width']:g} l={P['rleg']:g}")
 add(["* 250 fF, one unit of the pole-zero array",
      f"xcf xf in sky130_fd_pr__cap_mim_m3_1 w={P['cunit']:g} l={P['cunit']:g}", ""])
 

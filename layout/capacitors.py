@@ -4,15 +4,17 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, CAPM, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
+from nephos.sizes import mim_side
+
+from .kit import BOUNDARY, CAPM, MET1, MET2, MET3, MET4, SIZES, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
 
 
 # array of equal units
 # A gap of 1.85 um keeps plates of different nets 1.2 um apart and leaves room
 # for the tab of Cf, which must stay 1.34 um from the next capm.
-UNIT = 11.03
-PITCH = 12.88
-GAP = PITCH - UNIT
+UNIT = SIZES["cunit"]
+GAP = 1.85
+PITCH = UNIT + GAP
 SIZE = 9
 SPARES = ((1, 4), (7, 4))
 PLATE = 0.2
@@ -26,8 +28,8 @@ WIRE = 0.85
 SHIELD = 2.6
 
 # compensation capacitors
-CC = 15.66
-CCD = 31.47
+CC = mim_side(SIZES["cc"])
+CCD = mim_side(SIZES["ccd"])
 
 # cuts
 CUT = 0.2
@@ -128,6 +130,11 @@ def draw(lib, labels=False):
     cc = mim(lib, "cap_cc", CC)
     ccd = mim(lib, "cap_ccd", CCD)
     pins = {}
+
+    # check the array against the sizes
+    units = sum(role(column, row) == "cpz" for column in range(SIZE) for row in range(SIZE))
+    if units != SIZES["cpz_units"]:
+        raise SystemExit(f"the MIM array holds {units} Cpz units, the sizes ask for {SIZES['cpz_units']}")
 
     # place the units
     for column in range(SIZE):

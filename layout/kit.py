@@ -2,6 +2,11 @@
 
 import gdstk
 
+from nephos.sizes import core_sizes
+
+# device sizes, shared with the generator of the schematic
+SIZES = core_sizes()
+
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)

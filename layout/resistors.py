@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, LI, LICON, MCON, MET1, MET2, NPC, POLY, POLY_RES, PSDM, RPM, TAP, VIA1, box, label_pins, snap, write_piece
+from .kit import BOUNDARY, LI, LICON, MCON, MET1, MET2, NPC, POLY, POLY_RES, PSDM, RPM, SIZES, TAP, VIA1, box, label_pins, snap, write_piece
 
 
 # heads, straps and ring
@@ -14,17 +14,17 @@ TAP_WIDTH = 0.41
 EDGE = 1.5
 
 # feedback line
-RF_COUNT = 40
-RF_WIDTH = 0.35
-RF_LENGTH = 200.0
+RF_COUNT = SIZES["rf_legs"]
+RF_WIDTH = SIZES["rf_width"]
+RF_LENGTH = SIZES["rleg"]
 RF_PITCH = 1.2
 RF_GAP = 16.0
 
 # pole-zero resistor
-RPZ_WIDTH = 0.69
-RPZ_LENGTH = 30.73
-RPZ_HALF = 15.76
-RPZ_COUNT = 8
+RPZ_WIDTH = SIZES["leg_width"]
+RPZ_LENGTH = SIZES["leg"]
+RPZ_HALF = SIZES["half"]
+RPZ_COUNT = SIZES["rpz_legs"]
 RPZ_PITCH = 1.4
 
 # margins to the outline

@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
+from .kit import BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, SIZES, TAP, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
 
 
 # device rules
@@ -52,6 +52,21 @@ HEIGHT = 49.5
 ROW_GAP = 1.5
 WELL_GAP = 1.5
 WELL_MARGIN = 0.5
+
+
+# Finger width and length of one unit, in the finger count that the rows are drawn for
+def finger_size(key, fingers):
+    w, l, nf = SIZES[key]
+    if nf != fingers:
+        raise SystemExit(f"{key} has {nf} fingers a unit, the layout draws {fingers}")
+    return snap(w / nf), l
+
+
+def units_of(key):
+    number = SIZES[key]
+    if number != int(number) or number < 1:
+        raise SystemExit(f"{key} must be a whole number of units, not {number}")
+    return int(number)
 
 
 def square(cell, layer, x, y, size):
@@ -238,71 +253,86 @@ def draw(lib, labels=False):
     cell = lib.new_cell("csa_mos")
     sheet = Sheet(cell)
     pins = {}
-    units = ["fold"] * 5 + ["foldd"] + ["fold"] * 5
+    copies = units_of("copies")
+    if copies % 2:
+        raise SystemExit(f"the rows put the dummy's unit between two halves, so copies must be even, not {copies}")
+    half = copies // 2
+    units = ["fold"] * half + ["foldd"] + ["fold"] * half
+    sink_w, sink_l = finger_size("m2", 2)
+    cascode_w, cascode_l = finger_size("m3", 1)
+    input_w, input_l = finger_size("m1", 4)
+    load_w, load_l = finger_size("m4", 1)
+    upper_w, upper_l = finger_size("m5", 1)
+    source_w, source_l = finger_size("ms", 1)
+    follower_w, follower_l = finger_size("mf", 1)
+    trim_w, trim_l = finger_size("mst", 1)
 
     # sink row, the dummy's unit in the middle and one dummy finger at each end
     sink_islands = [(["vss", "vss"] + [net for unit in units for net in (unit, "vss")] + ["vss"],
-                     ["vss"] + ["vbn"] * 22 + ["vss"])]
+                     ["vss"] + ["vbn"] * 2 * len(units) + ["vss"])]
     sink_tracks = {"vss": SINK_Y + 2, "fold": SINK_Y + 7, "foldd": SINK_Y + 11}
-    sink = fingers(sheet, EDGE, SINK_Y, 14.4, 16, sink_islands, False,
+    sink = fingers(sheet, EDGE, SINK_Y, sink_w, sink_l, sink_islands, False,
                    short={net: sink_tracks[net] for net in ("fold", "foldd")})
-    sink_right = EDGE + span(sink_islands, 16)
+    sink_right = EDGE + span(sink_islands, sink_l)
     centre = (EDGE + sink_right) / 2
     for y in (LOWER_TAP_Y, UPPER_TAP_Y):
         tap(sheet, "vss", EDGE, sink_right, y, False)
 
     # cascode row below it
-    cascode_islands = [(alternate("fold", "xa", 5), ["vcn"] * 5), (["foldd", "xda"], ["vcn"]),
-                       (alternate("xa", "fold", 5), ["vcn"] * 5)]
+    cascode_islands = [(alternate("fold", "xa", half), ["vcn"] * half), (["foldd", "xda"], ["vcn"]),
+                       (alternate("xa", "fold", half), ["vcn"] * half)]
     cascode_tracks = {"xa": CASCODE_Y + 0.6, "fold": CASCODE_Y + 1.5, "foldd": CASCODE_Y + 2.5, "xda": CASCODE_Y + 3.4}
-    cascode = fingers(sheet, centre - span(cascode_islands, 2) / 2, CASCODE_Y, 4, 2, cascode_islands, False,
+    cascode = fingers(sheet, centre - span(cascode_islands, cascode_l) / 2, CASCODE_Y, cascode_w, cascode_l, cascode_islands, False,
                       short={net: cascode_tracks[net] for net in ("fold", "foldd")})
 
     # input row above it, two dummy fingers at each end
     input_islands = [(["vdd"] * 3 + [net for unit in units for net in (unit, "vdd", unit, "vdd")] + ["vdd"] * 2,
-                      ["vdd"] * 2 + ["in"] * 20 + ["xdf"] * 4 + ["in"] * 20 + ["vdd"] * 2)]
+                      ["vdd"] * 2 + ["in"] * 4 * half + ["xdf"] * 4 + ["in"] * 4 * half + ["vdd"] * 2)]
     input_tracks = {"foldd": ROW_Y + 1, "fold": ROW_Y + 4, "vdd": ROW_Y + 10}
-    input_x = centre - span(input_islands, 0.5) / 2
-    inputs = fingers(sheet, input_x, ROW_Y, 20, 0.5, input_islands, True, top=("xdf", "vdd"), both=("in",),
+    input_x = centre - span(input_islands, input_l) / 2
+    inputs = fingers(sheet, input_x, ROW_Y, input_w, input_l, input_islands, True, top=("xdf", "vdd"), both=("in",),
                      short={net: input_tracks[net] for net in ("fold", "foldd")})
 
     # load and load cascode rows to its right
-    load_x = input_x + span(input_islands, 0.5) + ROW_GAP
-    load_islands = [(alternate("vdd", "load", 5), ["pg"] * 5), (["loadd", "vdd"], ["pg"]),
-                    (alternate("load", "vdd", 5), ["pg"] * 5)]
-    load_middle = load_x + span(load_islands, 2) / 2
+    load_x = input_x + span(input_islands, input_l) + ROW_GAP
+    load_islands = [(alternate("vdd", "load", half), ["pg"] * half), (["loadd", "vdd"], ["pg"]),
+                    (alternate("load", "vdd", half), ["pg"] * half)]
+    load_middle = load_x + span(load_islands, load_l) / 2
     load_tracks = {"load": LOAD_Y + 1.85, "loadd": LOAD_Y + 2.55, "vdd": LOAD_Y + 3.25}
-    load = fingers(sheet, load_x, LOAD_Y, 1.25, 2, load_islands, True,
+    load = fingers(sheet, load_x, LOAD_Y, load_w, load_l, load_islands, True,
                    reach={net: (LOAD_Y, y + 0.25) for net, y in load_tracks.items()})
-    upper_islands = [(alternate("xa", "load", 5), ["vbpc"] * 5), (["xda", "loadd"], ["vbpc"]),
-                     (alternate("load", "xa", 5), ["vbpc"] * 5)]
+    upper_islands = [(alternate("xa", "load", half), ["vbpc"] * half), (["xda", "loadd"], ["vbpc"]),
+                     (alternate("load", "xa", half), ["vbpc"] * half)]
     upper_tracks = {"xa": ROW_Y + 0.6, "xda": ROW_Y + 1.5, "load": ROW_Y + 2.5, "loadd": ROW_Y + 3.4}
-    upper = fingers(sheet, load_middle - span(upper_islands, 1) / 2, ROW_Y, 4, 1, upper_islands, True, lvt=True)
+    upper = fingers(sheet, load_middle - span(upper_islands, upper_l) / 2, ROW_Y, upper_w, upper_l, upper_islands, True, lvt=True)
 
     # output follower in its own well, and its sinks, to the left
-    source_islands = [(alternate("vdd", "out", 8), ["pg"] * 8)]
-    source_x = input_x - ROW_GAP - span(source_islands, 2)
+    source_islands = [(alternate("vdd", "out", units_of("ms_units")), ["pg"] * units_of("ms_units"))]
+    source_x = input_x - ROW_GAP - span(source_islands, source_l)
     well_left = source_x - WELL_MARGIN
-    follower_islands = [(alternate("vss", "out", 8), ["xf"] * 8)]
-    follower_x = well_left - WELL_GAP - WELL_MARGIN - span(follower_islands, 0.5)
-    sources = fingers(sheet, source_x, ROW_Y, 4, 2, source_islands, True)
-    followers = fingers(sheet, follower_x, ROW_Y, 10, 0.5, follower_islands, True, lvt=True)
+    follower_islands = [(alternate("vss", "out", units_of("mf_units")), ["xf"] * units_of("mf_units"))]
+    follower_x = well_left - WELL_GAP - WELL_MARGIN - span(follower_islands, follower_l)
+    sources = fingers(sheet, source_x, ROW_Y, source_w, source_l, source_islands, True)
+    followers = fingers(sheet, follower_x, ROW_Y, follower_w, follower_l, follower_islands, True, lvt=True)
 
     # dummy follower in its own well, and its sinks, to the right
-    dummy_source_islands = [(alternate("vdd", "vdum", 12), ["pg"] * 12), (["vdum", "vdd"], ["pg"], 2.34)]
-    dummy_source_x = load_x + span(load_islands, 2) + ROW_GAP
-    well_right = dummy_source_x + span(dummy_source_islands, 2) + WELL_MARGIN
-    dummy_follower_islands = [(alternate("vss", "vdum", 12), ["xdf"] * 12)]
+    if trim_l != source_l:
+        raise SystemExit("the divider's source shares the gates of the dummy's sources, so mst and ms need one length")
+    dummy_source_islands = [(alternate("vdd", "vdum", units_of("msd_units")), ["pg"] * units_of("msd_units")),
+                            (["vdum", "vdd"], ["pg"], trim_w)]
+    dummy_source_x = load_x + span(load_islands, load_l) + ROW_GAP
+    well_right = dummy_source_x + span(dummy_source_islands, source_l) + WELL_MARGIN
+    dummy_follower_islands = [(alternate("vss", "vdum", units_of("mfd_units")), ["xdf"] * units_of("mfd_units"))]
     dummy_follower_x = well_right + WELL_GAP + WELL_MARGIN
-    dummy_sources = fingers(sheet, dummy_source_x, ROW_Y, 4, 2, dummy_source_islands, True)
-    dummy_followers = fingers(sheet, dummy_follower_x, ROW_Y, 10, 0.5, dummy_follower_islands, True, lvt=True)
+    dummy_sources = fingers(sheet, dummy_source_x, ROW_Y, source_w, source_l, dummy_source_islands, True)
+    dummy_followers = fingers(sheet, dummy_follower_x, ROW_Y, follower_w, follower_l, dummy_follower_islands, True, lvt=True)
 
     # wells and their taps
     box(cell, NWELL, well_left, WELL_Y, well_right, WELL_TOP)
     for y in (WELL_TAP_Y, TOP_TAP_Y):
         tap(sheet, "vdd", well_left + 0.2, well_right - 0.2, y, True)
     for net, x, islands in (("out", follower_x, follower_islands), ("vdum", dummy_follower_x, dummy_follower_islands)):
-        right = x + span(islands, 0.5)
+        right = x + span(islands, follower_l)
         tap(sheet, net, x - 0.3, right + 0.3, FOLLOWER_TAP_Y, True)
         box(cell, NWELL, x - WELL_MARGIN, WELL_Y, right + WELL_MARGIN, FOLLOWER_TAP_Y + TAP_HEIGHT + 0.3)
 
