@@ -44,6 +44,7 @@ WELL_TAP_Y = 24.4
 ROW_Y = 25.7
 LOAD_Y = 30.9
 FOLLOWER_TAP_Y = 36.2
+SOURCE_Y = 36.2
 PG_Y = 45.0
 TOP_TAP_Y = 46.7
 XDF_Y = 47.2
@@ -52,6 +53,13 @@ HEIGHT = 49.5
 ROW_GAP = 1.5
 WELL_GAP = 1.5
 WELL_MARGIN = 0.5
+
+# guard rings of the input well
+# The n+ ring sits RING_GAP from the input's diffusion, and the p+ ring GUARD_GAP
+# outside the well, so that the next well stays 1.27 um away across the p+ ring.
+RING_GAP = 0.5
+RING_ENCLOSURE = 0.3
+GUARD_GAP = 0.45
 
 
 # Finger width and length of one unit, in the finger count that the rows are drawn for
@@ -205,6 +213,19 @@ def tap(sheet, net, x0, x1, y, ntype):
     sheet.tracks.append((net, x0, x1, middle))
 
 
+# Draw one side of a tap ring, contacted along its length on li and met1
+def strip(cell, x0, y0, x1, y1, ntype):
+    box(cell, TAP, x0, y0, x1, y1)
+    box(cell, NSDM if ntype else PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    for layer in (LI, MET1):
+        box(cell, layer, x0, y0, x1, y1)
+    vertical = y1 - y0 > x1 - x0
+    low, high = (y0, y1) if vertical else (x0, x1)
+    across = (x0 + x1) / 2 if vertical else (y0 + y1) / 2
+    cuts(cell, LICON, low + TAP_HEIGHT + 0.2, high - TAP_HEIGHT - 0.2, across, LICON_PITCH, vertical)
+    cuts(cell, MCON, low + TAP_HEIGHT + 0.2, high - TAP_HEIGHT - 0.2, across, MCON_PITCH, vertical)
+
+
 # Run met2 across the given points, with a via on each strap of its net
 def track(sheet, net, xs, y, height=WIRE):
     x0, x1 = min(xs) - REACH, max(xs) + REACH
@@ -246,7 +267,7 @@ def pin(sheet, pins, net, x, low):
     box(cell, MET2, x - PIN_WIDTH / 2, HEIGHT - PIN_LENGTH, x + PIN_WIDTH / 2, HEIGHT)
     square(cell, VIA2, x, HEIGHT - PIN_LENGTH + 0.25, 0.2)
     trunk(sheet, net, x, low, HEIGHT - MARGIN - REACH, 1)
-    pins[net] = [(snap(x - PIN_WIDTH / 2), snap(HEIGHT - PIN_LENGTH), snap(x + PIN_WIDTH / 2), HEIGHT)]
+    pins.setdefault(net, []).append((snap(x - PIN_WIDTH / 2), snap(HEIGHT - PIN_LENGTH), snap(x + PIN_WIDTH / 2), HEIGHT))
 
 
 def draw(lib, labels=False):
@@ -270,7 +291,7 @@ def draw(lib, labels=False):
     # sink row, the dummy's unit in the middle and one dummy finger at each end
     sink_islands = [(["vss", "vss"] + [net for unit in units for net in (unit, "vss")] + ["vss"],
                      ["vss"] + ["vbn"] * 2 * len(units) + ["vss"])]
-    sink_tracks = {"vss": SINK_Y + 2, "fold": SINK_Y + 7, "foldd": SINK_Y + 11}
+    sink_tracks = {"vss": SINK_Y + 2, "fold": SINK_Y + sink_w / 2, "foldd": SINK_Y + sink_w / 2}
     sink = fingers(sheet, EDGE, SINK_Y, sink_w, sink_l, sink_islands, False,
                    short={net: sink_tracks[net] for net in ("fold", "foldd")})
     sink_right = EDGE + span(sink_islands, sink_l)
@@ -293,8 +314,24 @@ def draw(lib, labels=False):
     inputs = fingers(sheet, input_x, ROW_Y, input_w, input_l, input_islands, True, top=("xdf", "vdd"), both=("in",),
                      short={net: input_tracks[net] for net in ("fold", "foldd")})
 
-    # load and load cascode rows to its right
-    load_x = input_x + span(input_islands, input_l) + ROW_GAP
+    # n+ ring on vdd inside the input's own well, p+ ring on vss around that well
+    input_right = input_x + span(input_islands, input_l)
+    ring_left, ring_right = input_x - RING_GAP - TAP_HEIGHT, input_right + RING_GAP + TAP_HEIGHT
+    well_left, well_right = ring_left - RING_ENCLOSURE, ring_right + RING_ENCLOSURE
+    box(cell, NWELL, well_left, WELL_Y, well_right, WELL_TOP)
+    for y in (WELL_TAP_Y, TOP_TAP_Y):
+        tap(sheet, "vdd", ring_left, ring_right, y, True)
+    for x in (ring_left, ring_right - TAP_HEIGHT):
+        strip(cell, x, WELL_TAP_Y, x + TAP_HEIGHT, TOP_TAP_Y + TAP_HEIGHT, True)
+    guard_left, guard_right = well_left - GUARD_GAP - TAP_HEIGHT, well_right + GUARD_GAP + TAP_HEIGHT
+    guard_top = WELL_TOP + GUARD_GAP + TAP_HEIGHT
+    for x in (guard_left, guard_right - TAP_HEIGHT):
+        strip(cell, x, UPPER_TAP_Y, x + TAP_HEIGHT, guard_top, False)
+    strip(cell, guard_left, guard_top - TAP_HEIGHT, guard_right, guard_top, False)
+
+    # load and load cascode rows to its right, in the second well
+    pmos_left = guard_right + GUARD_GAP
+    load_x = pmos_left + WELL_MARGIN
     load_islands = [(alternate("vdd", "load", half), ["pg"] * half), (["loadd", "vdd"], ["pg"]),
                     (alternate("load", "vdd", half), ["pg"] * half)]
     load_middle = load_x + span(load_islands, load_l) / 2
@@ -306,69 +343,76 @@ def draw(lib, labels=False):
     upper_tracks = {"xa": ROW_Y + 0.6, "xda": ROW_Y + 1.5, "load": ROW_Y + 2.5, "loadd": ROW_Y + 3.4}
     upper = fingers(sheet, load_middle - span(upper_islands, upper_l) / 2, ROW_Y, upper_w, upper_l, upper_islands, True, lvt=True)
 
-    # output follower in its own well, and its sinks, to the left
+    # follower sources above the loads
     source_islands = [(alternate("vdd", "out", units_of("ms_units")), ["pg"] * units_of("ms_units"))]
-    source_x = input_x - ROW_GAP - span(source_islands, source_l)
-    well_left = source_x - WELL_MARGIN
+    source_x = load_middle - span(source_islands, source_l) / 2
+    sources = fingers(sheet, source_x, SOURCE_Y, source_w, source_l, source_islands, True)
+
+    # output follower in its own well, left of the guard ring
     follower_islands = [(alternate("vss", "out", units_of("mf_units")), ["xf"] * units_of("mf_units"))]
-    follower_x = well_left - WELL_GAP - WELL_MARGIN - span(follower_islands, follower_l)
-    sources = fingers(sheet, source_x, ROW_Y, source_w, source_l, source_islands, True)
+    follower_x = guard_left - GUARD_GAP - WELL_MARGIN - span(follower_islands, follower_l)
     followers = fingers(sheet, follower_x, ROW_Y, follower_w, follower_l, follower_islands, True, lvt=True)
 
-    # dummy follower in its own well, and its sinks, to the right
+    # dummy sources in the second well, the dummy follower in its own well right of it
     if trim_l != source_l:
         raise SystemExit("the divider's source shares the gates of the dummy's sources, so mst and ms need one length")
     dummy_source_islands = [(alternate("vdd", "vdum", units_of("msd_units")), ["pg"] * units_of("msd_units")),
                             (["vdum", "vdd"], ["pg"], trim_w)]
     dummy_source_x = load_x + span(load_islands, load_l) + ROW_GAP
-    well_right = dummy_source_x + span(dummy_source_islands, source_l) + WELL_MARGIN
+    pmos_right = dummy_source_x + span(dummy_source_islands, source_l) + WELL_MARGIN
     dummy_follower_islands = [(alternate("vss", "vdum", units_of("mfd_units")), ["xdf"] * units_of("mfd_units"))]
-    dummy_follower_x = well_right + WELL_GAP + WELL_MARGIN
+    dummy_follower_x = pmos_right + WELL_GAP + WELL_MARGIN
     dummy_sources = fingers(sheet, dummy_source_x, ROW_Y, source_w, source_l, dummy_source_islands, True)
     dummy_followers = fingers(sheet, dummy_follower_x, ROW_Y, follower_w, follower_l, dummy_follower_islands, True, lvt=True)
 
-    # wells and their taps
-    box(cell, NWELL, well_left, WELL_Y, well_right, WELL_TOP)
+    # second well and its taps, bridged to the input ring on met2
+    box(cell, NWELL, pmos_left, WELL_Y, pmos_right, WELL_TOP)
     for y in (WELL_TAP_Y, TOP_TAP_Y):
-        tap(sheet, "vdd", well_left + 0.2, well_right - 0.2, y, True)
+        tap(sheet, "vdd", pmos_left + 0.2, pmos_right - 0.2, y, True)
+    box(cell, MET2, ring_right - TAP_HEIGHT, WELL_TAP_Y, pmos_left + 0.2 + TAP_HEIGHT, WELL_TAP_Y + TAP_HEIGHT)
     for net, x, islands in (("out", follower_x, follower_islands), ("vdum", dummy_follower_x, dummy_follower_islands)):
         right = x + span(islands, follower_l)
         tap(sheet, net, x - 0.3, right + 0.3, FOLLOWER_TAP_Y, True)
         box(cell, NWELL, x - WELL_MARGIN, WELL_Y, right + WELL_MARGIN, FOLLOWER_TAP_Y + TAP_HEIGHT + 0.3)
 
-    # met2 tracks over the rows
+    # met2 tracks over the rows, the sink's fold track split around the dummy's unit
     xa_x, xda_x, loadd_x = load_middle - 6, load_middle - 3, load_middle + 1
+    fold_x = (centre - 12, centre + 12)
+    out_x, pg_x, vdd_x = load_middle - 9, load_middle + 7, load_middle + 10
     track(sheet, "xa", cascode["xa"] + [xa_x], cascode_tracks["xa"])
     track(sheet, "fold", cascode["fold"], cascode_tracks["fold"])
     track(sheet, "foldd", cascode["foldd"] + [centre], cascode_tracks["foldd"])
     track(sheet, "xda", cascode["xda"] + [xda_x], cascode_tracks["xda"])
     track(sheet, "vss", sink["vss"], sink_tracks["vss"], 1.0)
+    track(sheet, "fold", [x for x in sink["fold"] if x < centre] + [fold_x[0]], sink_tracks["fold"])
+    track(sheet, "fold", [x for x in sink["fold"] if x > centre] + [fold_x[1]], sink_tracks["fold"])
+    track(sheet, "foldd", sink["foldd"], sink_tracks["foldd"])
     for net in ("fold", "foldd"):
-        track(sheet, net, sink[net], sink_tracks[net])
         track(sheet, net, inputs[net], input_tracks[net])
     track(sheet, "vdd", inputs["vdd"], input_tracks["vdd"], 1.0)
     for net, y in upper_tracks.items():
         track(sheet, net, upper[net] + {"xda": [xda_x], "loadd": [loadd_x]}.get(net, []), y)
     for net, y in load_tracks.items():
         track(sheet, net, load[net] + ([loadd_x] if net == "loadd" else []), y)
-    track(sheet, "out", followers["out"] + sources["out"], ROW_Y + 1)
+    track(sheet, "out", followers["out"], ROW_Y + 1)
     track(sheet, "vss", followers["vss"], ROW_Y + 5)
-    track(sheet, "vdd", sources["vdd"], ROW_Y + 3)
+    track(sheet, "out", sources["out"] + [out_x], SOURCE_Y + 1)
+    track(sheet, "vdd", sources["vdd"] + [vdd_x], SOURCE_Y + 3)
     track(sheet, "vdum", dummy_sources["vdum"] + dummy_followers["vdum"], ROW_Y + 1)
     track(sheet, "vdd", dummy_sources["vdd"], ROW_Y + 2)
     track(sheet, "vss", dummy_followers["vss"], ROW_Y + 5)
 
     # met4 lines for the mirror gates and the dummy's input
-    left_pg, right_pg, dummy_xdf = source_x + 9, dummy_source_x + 9, dummy_follower_x + 2
-    line(sheet, "pg", [left_pg, right_pg], PG_Y)
+    right_pg, dummy_xdf = dummy_source_x + 9, dummy_follower_x + 2
+    line(sheet, "pg", [pg_x, right_pg], PG_Y)
     line(sheet, "xdf", [centre, dummy_xdf], XDF_Y)
 
     # inner trunks
-    below, above = ROW_Y - BAR, ROW_Y + 20 + BAR
+    below, above = ROW_Y - BAR, ROW_Y + input_w + BAR
     well_tap, top_tap = WELL_TAP_Y + TAP_HEIGHT / 2, TOP_TAP_Y + TAP_HEIGHT / 2
     lower_tap, upper_tap = LOWER_TAP_Y + TAP_HEIGHT / 2, UPPER_TAP_Y + TAP_HEIGHT / 2
     trunk(sheet, "foldd", centre, cascode_tracks["foldd"], input_tracks["foldd"])
-    for x in (centre - 12, centre + 12):
+    for x in fold_x:
         trunk(sheet, "fold", x, cascode_tracks["fold"], input_tracks["fold"])
     trunk(sheet, "in", centre + 3, below, above)
     trunk(sheet, "loadd", loadd_x, upper_tracks["loadd"], load_tracks["loadd"])
@@ -377,11 +421,9 @@ def draw(lib, labels=False):
         trunk(sheet, "vss", x, lower_tap, upper_tap)
     for x in (follower_x, dummy_follower_x):
         trunk(sheet, "vss", x + 3.5, upper_tap, ROW_Y + 5)
-    trunk(sheet, "vdd", load_middle + 10, well_tap, top_tap)
-    trunk(sheet, "vdd", source_x + 4, well_tap, ROW_Y + 3)
+    trunk(sheet, "vdd", vdd_x, well_tap, top_tap)
     trunk(sheet, "vdd", dummy_source_x + 4, well_tap, ROW_Y + 2)
-    for x in (left_pg, right_pg):
-        trunk(sheet, "pg", x, below, PG_Y)
+    trunk(sheet, "pg", right_pg, below, PG_Y)
     trunk(sheet, "xdf", dummy_xdf, below, XDF_Y)
 
     # trunks to the pins
@@ -394,9 +436,10 @@ def draw(lib, labels=False):
     pin(sheet, pins, "xa", xa_x, cascode_tracks["xa"])
     pin(sheet, pins, "xda", xda_x, cascode_tracks["xda"])
     pin(sheet, pins, "vbpc", load_middle, below)
-    pin(sheet, pins, "pg", load_middle + 7, LOAD_Y - BAR)
+    pin(sheet, pins, "pg", pg_x, LOAD_Y - BAR)
     pin(sheet, pins, "xf", follower_x + 2, below)
     pin(sheet, pins, "out", follower_x + 5, ROW_Y + 1)
+    pin(sheet, pins, "out", out_x, SOURCE_Y + 1)
     pin(sheet, pins, "vdum", dummy_follower_x + 5, ROW_Y + 1)
 
     box(cell, BOUNDARY, 0, 0, sink_right + EDGE, HEIGHT)
