@@ -44,12 +44,11 @@ WELL_TAP_Y = 24.4
 ROW_Y = 25.7
 LOAD_Y = 30.9
 FOLLOWER_TAP_Y = 36.2
-SOURCE_Y = 36.2
 PG_Y = 45.0
 TOP_TAP_Y = 46.7
 XDF_Y = 47.2
 WELL_TOP = 47.41
-HEIGHT = 49.5
+HEIGHT = 50.0
 ROW_GAP = 1.5
 WELL_GAP = 1.5
 WELL_MARGIN = 0.5
@@ -60,6 +59,7 @@ WELL_MARGIN = 0.5
 RING_GAP = 0.5
 RING_ENCLOSURE = 0.3
 GUARD_GAP = 0.45
+ARCH = 0.84
 
 
 # Finger width and length of one unit, in the finger count that the rows are drawn for
@@ -267,7 +267,7 @@ def pin(sheet, pins, net, x, low):
     box(cell, MET2, x - PIN_WIDTH / 2, HEIGHT - PIN_LENGTH, x + PIN_WIDTH / 2, HEIGHT)
     square(cell, VIA2, x, HEIGHT - PIN_LENGTH + 0.25, 0.2)
     trunk(sheet, net, x, low, HEIGHT - MARGIN - REACH, 1)
-    pins.setdefault(net, []).append((snap(x - PIN_WIDTH / 2), snap(HEIGHT - PIN_LENGTH), snap(x + PIN_WIDTH / 2), HEIGHT))
+    pins[net] = [(snap(x - PIN_WIDTH / 2), snap(HEIGHT - PIN_LENGTH), snap(x + PIN_WIDTH / 2), HEIGHT)]
 
 
 def draw(lib, labels=False):
@@ -287,6 +287,13 @@ def draw(lib, labels=False):
     source_w, source_l = finger_size("ms", 1)
     follower_w, follower_l = finger_size("mf", 1)
     trim_w, trim_l = finger_size("mst", 1)
+
+    # check that each row fits its height in the floor plan
+    for key, top, limit in (("m3", CASCODE_Y + cascode_w, LOWER_TAP_Y), ("m2", SINK_Y + sink_w, UPPER_TAP_Y),
+                            ("m1", ROW_Y + input_w + BAR_HIGH, TOP_TAP_Y), ("m5", ROW_Y + upper_w, LOAD_Y - BAR_HIGH),
+                            ("mf", ROW_Y + follower_w, FOLLOWER_TAP_Y), ("ms", ROW_Y + source_w, PG_Y - BAR_HIGH)):
+        if top + ENDCAP + 0.2 > limit:
+            raise SystemExit(f"{key} is too wide for its row in the floor plan")
 
     # sink row, the dummy's unit in the middle and one dummy finger at each end
     sink_islands = [(["vss", "vss"] + [net for unit in units for net in (unit, "vss")] + ["vss"],
@@ -330,8 +337,7 @@ def draw(lib, labels=False):
     strip(cell, guard_left, guard_top - TAP_HEIGHT, guard_right, guard_top, False)
 
     # load and load cascode rows to its right, in the second well
-    pmos_left = guard_right + GUARD_GAP
-    load_x = pmos_left + WELL_MARGIN
+    load_x = guard_right + GUARD_GAP + WELL_MARGIN
     load_islands = [(alternate("vdd", "load", half), ["pg"] * half), (["loadd", "vdd"], ["pg"]),
                     (alternate("load", "vdd", half), ["pg"] * half)]
     load_middle = load_x + span(load_islands, load_l) / 2
@@ -343,14 +349,13 @@ def draw(lib, labels=False):
     upper_tracks = {"xa": ROW_Y + 0.6, "xda": ROW_Y + 1.5, "load": ROW_Y + 2.5, "loadd": ROW_Y + 3.4}
     upper = fingers(sheet, load_middle - span(upper_islands, upper_l) / 2, ROW_Y, upper_w, upper_l, upper_islands, True, lvt=True)
 
-    # follower sources above the loads
+    # follower sources left of the guard ring, in the second well, and the follower in its own well
     source_islands = [(alternate("vdd", "out", units_of("ms_units")), ["pg"] * units_of("ms_units"))]
-    source_x = load_middle - span(source_islands, source_l) / 2
-    sources = fingers(sheet, source_x, SOURCE_Y, source_w, source_l, source_islands, True)
-
-    # output follower in its own well, left of the guard ring
+    source_x = guard_left - GUARD_GAP - WELL_MARGIN - span(source_islands, source_l)
+    pmos_left = source_x - WELL_MARGIN
     follower_islands = [(alternate("vss", "out", units_of("mf_units")), ["xf"] * units_of("mf_units"))]
-    follower_x = guard_left - GUARD_GAP - WELL_MARGIN - span(follower_islands, follower_l)
+    follower_x = pmos_left - WELL_GAP - WELL_MARGIN - span(follower_islands, follower_l)
+    sources = fingers(sheet, source_x, ROW_Y, source_w, source_l, source_islands, True)
     followers = fingers(sheet, follower_x, ROW_Y, follower_w, follower_l, follower_islands, True, lvt=True)
 
     # dummy sources in the second well, the dummy follower in its own well right of it
@@ -365,11 +370,17 @@ def draw(lib, labels=False):
     dummy_sources = fingers(sheet, dummy_source_x, ROW_Y, source_w, source_l, dummy_source_islands, True)
     dummy_followers = fingers(sheet, dummy_follower_x, ROW_Y, follower_w, follower_l, dummy_follower_islands, True, lvt=True)
 
-    # second well and its taps, bridged to the input ring on met2
-    box(cell, NWELL, pmos_left, WELL_Y, pmos_right, WELL_TOP)
-    for y in (WELL_TAP_Y, TOP_TAP_Y):
-        tap(sheet, "vdd", pmos_left + 0.2, pmos_right - 0.2, y, True)
-    box(cell, MET2, ring_right - TAP_HEIGHT, WELL_TAP_Y, pmos_left + 0.2 + TAP_HEIGHT, WELL_TAP_Y + TAP_HEIGHT)
+    # Join the two halves of the second well over the p+ ring, so that every PMOS
+    # but the input and the followers shares one well.
+    arch = guard_top + GUARD_GAP
+    for x0, x1 in ((pmos_left, guard_left - GUARD_GAP), (guard_right + GUARD_GAP, pmos_right)):
+        box(cell, NWELL, x0, WELL_Y, x1, arch + ARCH)
+        for y in (WELL_TAP_Y, TOP_TAP_Y):
+            tap(sheet, "vdd", x0 + 0.2, x1 - 0.2, y, True)
+    box(cell, NWELL, pmos_left, arch, pmos_right, arch + ARCH)
+
+    # bridge the well taps to the input's n+ ring on met2
+    box(cell, MET2, pmos_left + 0.2, WELL_TAP_Y, pmos_right - 0.2, WELL_TAP_Y + TAP_HEIGHT)
     for net, x, islands in (("out", follower_x, follower_islands), ("vdum", dummy_follower_x, dummy_follower_islands)):
         right = x + span(islands, follower_l)
         tap(sheet, net, x - 0.3, right + 0.3, FOLLOWER_TAP_Y, True)
@@ -378,7 +389,7 @@ def draw(lib, labels=False):
     # met2 tracks over the rows, the sink's fold track split around the dummy's unit
     xa_x, xda_x, loadd_x = load_middle - 6, load_middle - 3, load_middle + 1
     fold_x = (centre - 12, centre + 12)
-    out_x, pg_x, vdd_x = load_middle - 9, load_middle + 7, load_middle + 10
+    pg_x, vdd_x = load_middle + 7, load_middle + 10
     track(sheet, "xa", cascode["xa"] + [xa_x], cascode_tracks["xa"])
     track(sheet, "fold", cascode["fold"], cascode_tracks["fold"])
     track(sheet, "foldd", cascode["foldd"] + [centre], cascode_tracks["foldd"])
@@ -394,17 +405,16 @@ def draw(lib, labels=False):
         track(sheet, net, upper[net] + {"xda": [xda_x], "loadd": [loadd_x]}.get(net, []), y)
     for net, y in load_tracks.items():
         track(sheet, net, load[net] + ([loadd_x] if net == "loadd" else []), y)
-    track(sheet, "out", followers["out"], ROW_Y + 1)
+    track(sheet, "out", followers["out"] + sources["out"], ROW_Y + 1)
     track(sheet, "vss", followers["vss"], ROW_Y + 5)
-    track(sheet, "out", sources["out"] + [out_x], SOURCE_Y + 1)
-    track(sheet, "vdd", sources["vdd"] + [vdd_x], SOURCE_Y + 3)
+    track(sheet, "vdd", sources["vdd"], ROW_Y + 3)
     track(sheet, "vdum", dummy_sources["vdum"] + dummy_followers["vdum"], ROW_Y + 1)
     track(sheet, "vdd", dummy_sources["vdd"], ROW_Y + 2)
     track(sheet, "vss", dummy_followers["vss"], ROW_Y + 5)
 
     # met4 lines for the mirror gates and the dummy's input
-    right_pg, dummy_xdf = dummy_source_x + 9, dummy_follower_x + 2
-    line(sheet, "pg", [pg_x, right_pg], PG_Y)
+    left_pg, right_pg, dummy_xdf = source_x + 9, dummy_source_x + 9, dummy_follower_x + 2
+    line(sheet, "pg", [left_pg, right_pg], PG_Y)
     line(sheet, "xdf", [centre, dummy_xdf], XDF_Y)
 
     # inner trunks
@@ -422,8 +432,10 @@ def draw(lib, labels=False):
     for x in (follower_x, dummy_follower_x):
         trunk(sheet, "vss", x + 3.5, upper_tap, ROW_Y + 5)
     trunk(sheet, "vdd", vdd_x, well_tap, top_tap)
+    trunk(sheet, "vdd", source_x + 4, well_tap, ROW_Y + 3)
     trunk(sheet, "vdd", dummy_source_x + 4, well_tap, ROW_Y + 2)
-    trunk(sheet, "pg", right_pg, below, PG_Y)
+    for x in (left_pg, right_pg):
+        trunk(sheet, "pg", x, below, PG_Y)
     trunk(sheet, "xdf", dummy_xdf, below, XDF_Y)
 
     # trunks to the pins
@@ -439,7 +451,6 @@ def draw(lib, labels=False):
     pin(sheet, pins, "pg", pg_x, LOAD_Y - BAR)
     pin(sheet, pins, "xf", follower_x + 2, below)
     pin(sheet, pins, "out", follower_x + 5, ROW_Y + 1)
-    pin(sheet, pins, "out", out_x, SOURCE_Y + 1)
     pin(sheet, pins, "vdum", dummy_follower_x + 5, ROW_Y + 1)
 
     box(cell, BOUNDARY, 0, 0, sink_right + EDGE, HEIGHT)

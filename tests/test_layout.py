@@ -1,6 +1,7 @@
 """Tests of the layout script."""
 
 import gdstk
+import pytest
 
 from layout import csa_core, kit, transistors
 
@@ -107,3 +108,21 @@ def test_sink_drain_contacts_sit_at_the_middle_of_the_fingers():
     assert len(drains) == transistors.SIZES["copies"] + 1
     for x, ys in drains.items():
         assert abs((min(ys) + max(ys)) / 2 - (low + high) / 2) < 0.01, x
+
+
+def test_every_other_pmos_shares_one_second_well():
+    cell = rows()
+    wells = gdstk.boolean(layer(cell, kit.NWELL), [], "or")
+    pmos = gdstk.boolean(layer(cell, kit.DIFF), layer(cell, kit.PSDM), "and")
+    counts = []
+    for well in wells:
+        counts.append(sum(all(well.contain(point) for point in island.points) for island in pmos))
+    print("p+ islands by well", counts)
+    assert sum(counts) == len(pmos)
+    assert sorted(counts)[:-1] == [1, 1, 1] and sorted(counts)[-1] > 1
+
+
+def test_a_unit_too_wide_for_its_row_is_refused(monkeypatch):
+    monkeypatch.setitem(transistors.SIZES, "m2", (40.0, 16, 2))
+    with pytest.raises(SystemExit, match="m2"):
+        rows()
