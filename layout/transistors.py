@@ -322,6 +322,7 @@ def draw(lib, labels=False):
                      short={net: input_tracks[net] for net in ("fold", "foldd")})
 
     # n+ ring on vdd inside the input's own well, p+ ring on vss around that well
+    # The sink row's upper tap is the bottom side of the p+ ring.
     input_right = input_x + span(input_islands, input_l)
     ring_left, ring_right = input_x - RING_GAP - TAP_HEIGHT, input_right + RING_GAP + TAP_HEIGHT
     well_left, well_right = ring_left - RING_ENCLOSURE, ring_right + RING_ENCLOSURE
