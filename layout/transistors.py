@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from .kit import BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
+from .kit import BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, SIZES, TAP, VIA1, VIA2, VIA3, box, label_pins, snap, write_piece
 
 
 # device rules
@@ -48,10 +48,33 @@ PG_Y = 45.0
 TOP_TAP_Y = 46.7
 XDF_Y = 47.2
 WELL_TOP = 47.41
-HEIGHT = 49.5
+HEIGHT = 50.0
 ROW_GAP = 1.5
 WELL_GAP = 1.5
 WELL_MARGIN = 0.5
+
+# guard rings of the input well
+# The n+ ring sits RING_GAP from the input's diffusion, and the p+ ring GUARD_GAP
+# outside the well, so that the next well stays 1.27 um away across the p+ ring.
+RING_GAP = 0.5
+RING_ENCLOSURE = 0.3
+GUARD_GAP = 0.45
+ARCH = 0.84
+
+
+# Finger width and length of one unit, in the finger count that the rows are drawn for
+def finger_size(key, fingers):
+    w, l, nf = SIZES[key]
+    if nf != fingers:
+        raise SystemExit(f"{key} has {nf} fingers a unit, the layout draws {fingers}")
+    return snap(w / nf), l
+
+
+def units_of(key):
+    number = SIZES[key]
+    if number != int(number) or number < 1:
+        raise SystemExit(f"{key} must be a whole number of units, not {number}")
+    return int(number)
 
 
 def square(cell, layer, x, y, size):
@@ -190,6 +213,19 @@ def tap(sheet, net, x0, x1, y, ntype):
     sheet.tracks.append((net, x0, x1, middle))
 
 
+# Draw one side of a tap ring, contacted along its length on li and met1
+def strip(cell, x0, y0, x1, y1, ntype):
+    box(cell, TAP, x0, y0, x1, y1)
+    box(cell, NSDM if ntype else PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    for layer in (LI, MET1):
+        box(cell, layer, x0, y0, x1, y1)
+    vertical = y1 - y0 > x1 - x0
+    low, high = (y0, y1) if vertical else (x0, x1)
+    across = (x0 + x1) / 2 if vertical else (y0 + y1) / 2
+    cuts(cell, LICON, low + TAP_HEIGHT + 0.2, high - TAP_HEIGHT - 0.2, across, LICON_PITCH, vertical)
+    cuts(cell, MCON, low + TAP_HEIGHT + 0.2, high - TAP_HEIGHT - 0.2, across, MCON_PITCH, vertical)
+
+
 # Run met2 across the given points, with a via on each strap of its net
 def track(sheet, net, xs, y, height=WIRE):
     x0, x1 = min(xs) - REACH, max(xs) + REACH
@@ -238,83 +274,132 @@ def draw(lib, labels=False):
     cell = lib.new_cell("csa_mos")
     sheet = Sheet(cell)
     pins = {}
-    units = ["fold"] * 5 + ["foldd"] + ["fold"] * 5
+    copies = units_of("copies")
+    if copies % 2:
+        raise SystemExit(f"the rows put the dummy's unit between two halves, so copies must be even, not {copies}")
+    half = copies // 2
+    units = ["fold"] * half + ["foldd"] + ["fold"] * half
+    sink_w, sink_l = finger_size("m2", 2)
+    cascode_w, cascode_l = finger_size("m3", 1)
+    input_w, input_l = finger_size("m1", 4)
+    load_w, load_l = finger_size("m4", 1)
+    upper_w, upper_l = finger_size("m5", 1)
+    source_w, source_l = finger_size("ms", 1)
+    follower_w, follower_l = finger_size("mf", 1)
+    trim_w, trim_l = finger_size("mst", 1)
+
+    # check that each row fits its height in the floor plan
+    for key, top, limit in (("m3", CASCODE_Y + cascode_w, LOWER_TAP_Y), ("m2", SINK_Y + sink_w, UPPER_TAP_Y),
+                            ("m1", ROW_Y + input_w + BAR_HIGH, TOP_TAP_Y), ("m5", ROW_Y + upper_w, LOAD_Y - BAR_HIGH),
+                            ("mf", ROW_Y + follower_w, FOLLOWER_TAP_Y), ("ms", ROW_Y + source_w, PG_Y - BAR_HIGH)):
+        if top + ENDCAP + 0.2 > limit:
+            raise SystemExit(f"{key} is too wide for its row in the floor plan")
 
     # sink row, the dummy's unit in the middle and one dummy finger at each end
     sink_islands = [(["vss", "vss"] + [net for unit in units for net in (unit, "vss")] + ["vss"],
-                     ["vss"] + ["vbn"] * 22 + ["vss"])]
-    sink_tracks = {"vss": SINK_Y + 2, "fold": SINK_Y + 7, "foldd": SINK_Y + 11}
-    sink = fingers(sheet, EDGE, SINK_Y, 14.4, 16, sink_islands, False,
+                     ["vss"] + ["vbn"] * 2 * len(units) + ["vss"])]
+    sink_tracks = {"vss": SINK_Y + 2, "fold": SINK_Y + sink_w / 2, "foldd": SINK_Y + sink_w / 2}
+    sink = fingers(sheet, EDGE, SINK_Y, sink_w, sink_l, sink_islands, False,
                    short={net: sink_tracks[net] for net in ("fold", "foldd")})
-    sink_right = EDGE + span(sink_islands, 16)
+    sink_right = EDGE + span(sink_islands, sink_l)
     centre = (EDGE + sink_right) / 2
     for y in (LOWER_TAP_Y, UPPER_TAP_Y):
         tap(sheet, "vss", EDGE, sink_right, y, False)
 
     # cascode row below it
-    cascode_islands = [(alternate("fold", "xa", 5), ["vcn"] * 5), (["foldd", "xda"], ["vcn"]),
-                       (alternate("xa", "fold", 5), ["vcn"] * 5)]
+    cascode_islands = [(alternate("fold", "xa", half), ["vcn"] * half), (["foldd", "xda"], ["vcn"]),
+                       (alternate("xa", "fold", half), ["vcn"] * half)]
     cascode_tracks = {"xa": CASCODE_Y + 0.6, "fold": CASCODE_Y + 1.5, "foldd": CASCODE_Y + 2.5, "xda": CASCODE_Y + 3.4}
-    cascode = fingers(sheet, centre - span(cascode_islands, 2) / 2, CASCODE_Y, 4, 2, cascode_islands, False,
+    cascode = fingers(sheet, centre - span(cascode_islands, cascode_l) / 2, CASCODE_Y, cascode_w, cascode_l, cascode_islands, False,
                       short={net: cascode_tracks[net] for net in ("fold", "foldd")})
 
     # input row above it, two dummy fingers at each end
     input_islands = [(["vdd"] * 3 + [net for unit in units for net in (unit, "vdd", unit, "vdd")] + ["vdd"] * 2,
-                      ["vdd"] * 2 + ["in"] * 20 + ["xdf"] * 4 + ["in"] * 20 + ["vdd"] * 2)]
+                      ["vdd"] * 2 + ["in"] * 4 * half + ["xdf"] * 4 + ["in"] * 4 * half + ["vdd"] * 2)]
     input_tracks = {"foldd": ROW_Y + 1, "fold": ROW_Y + 4, "vdd": ROW_Y + 10}
-    input_x = centre - span(input_islands, 0.5) / 2
-    inputs = fingers(sheet, input_x, ROW_Y, 20, 0.5, input_islands, True, top=("xdf", "vdd"), both=("in",),
+    input_x = centre - span(input_islands, input_l) / 2
+    inputs = fingers(sheet, input_x, ROW_Y, input_w, input_l, input_islands, True, top=("xdf", "vdd"), both=("in",),
                      short={net: input_tracks[net] for net in ("fold", "foldd")})
 
-    # load and load cascode rows to its right
-    load_x = input_x + span(input_islands, 0.5) + ROW_GAP
-    load_islands = [(alternate("vdd", "load", 5), ["pg"] * 5), (["loadd", "vdd"], ["pg"]),
-                    (alternate("load", "vdd", 5), ["pg"] * 5)]
-    load_middle = load_x + span(load_islands, 2) / 2
-    load_tracks = {"load": LOAD_Y + 1.85, "loadd": LOAD_Y + 2.55, "vdd": LOAD_Y + 3.25}
-    load = fingers(sheet, load_x, LOAD_Y, 1.25, 2, load_islands, True,
-                   reach={net: (LOAD_Y, y + 0.25) for net, y in load_tracks.items()})
-    upper_islands = [(alternate("xa", "load", 5), ["vbpc"] * 5), (["xda", "loadd"], ["vbpc"]),
-                     (alternate("load", "xa", 5), ["vbpc"] * 5)]
-    upper_tracks = {"xa": ROW_Y + 0.6, "xda": ROW_Y + 1.5, "load": ROW_Y + 2.5, "loadd": ROW_Y + 3.4}
-    upper = fingers(sheet, load_middle - span(upper_islands, 1) / 2, ROW_Y, 4, 1, upper_islands, True, lvt=True)
-
-    # output follower in its own well, and its sinks, to the left
-    source_islands = [(alternate("vdd", "out", 8), ["pg"] * 8)]
-    source_x = input_x - ROW_GAP - span(source_islands, 2)
-    well_left = source_x - WELL_MARGIN
-    follower_islands = [(alternate("vss", "out", 8), ["xf"] * 8)]
-    follower_x = well_left - WELL_GAP - WELL_MARGIN - span(follower_islands, 0.5)
-    sources = fingers(sheet, source_x, ROW_Y, 4, 2, source_islands, True)
-    followers = fingers(sheet, follower_x, ROW_Y, 10, 0.5, follower_islands, True, lvt=True)
-
-    # dummy follower in its own well, and its sinks, to the right
-    dummy_source_islands = [(alternate("vdd", "vdum", 12), ["pg"] * 12), (["vdum", "vdd"], ["pg"], 2.34)]
-    dummy_source_x = load_x + span(load_islands, 2) + ROW_GAP
-    well_right = dummy_source_x + span(dummy_source_islands, 2) + WELL_MARGIN
-    dummy_follower_islands = [(alternate("vss", "vdum", 12), ["xdf"] * 12)]
-    dummy_follower_x = well_right + WELL_GAP + WELL_MARGIN
-    dummy_sources = fingers(sheet, dummy_source_x, ROW_Y, 4, 2, dummy_source_islands, True)
-    dummy_followers = fingers(sheet, dummy_follower_x, ROW_Y, 10, 0.5, dummy_follower_islands, True, lvt=True)
-
-    # wells and their taps
+    # n+ ring on vdd inside the input's own well, p+ ring on vss around that well
+    # The sink row's upper tap is the bottom side of the p+ ring.
+    input_right = input_x + span(input_islands, input_l)
+    ring_left, ring_right = input_x - RING_GAP - TAP_HEIGHT, input_right + RING_GAP + TAP_HEIGHT
+    well_left, well_right = ring_left - RING_ENCLOSURE, ring_right + RING_ENCLOSURE
     box(cell, NWELL, well_left, WELL_Y, well_right, WELL_TOP)
     for y in (WELL_TAP_Y, TOP_TAP_Y):
-        tap(sheet, "vdd", well_left + 0.2, well_right - 0.2, y, True)
+        tap(sheet, "vdd", ring_left, ring_right, y, True)
+    for x in (ring_left, ring_right - TAP_HEIGHT):
+        strip(cell, x, WELL_TAP_Y, x + TAP_HEIGHT, TOP_TAP_Y + TAP_HEIGHT, True)
+    guard_left, guard_right = well_left - GUARD_GAP - TAP_HEIGHT, well_right + GUARD_GAP + TAP_HEIGHT
+    guard_top = WELL_TOP + GUARD_GAP + TAP_HEIGHT
+    for x in (guard_left, guard_right - TAP_HEIGHT):
+        strip(cell, x, UPPER_TAP_Y, x + TAP_HEIGHT, guard_top, False)
+    strip(cell, guard_left, guard_top - TAP_HEIGHT, guard_right, guard_top, False)
+
+    # load and load cascode rows to its right, in the second well
+    load_x = guard_right + GUARD_GAP + WELL_MARGIN
+    load_islands = [(alternate("vdd", "load", half), ["pg"] * half), (["loadd", "vdd"], ["pg"]),
+                    (alternate("load", "vdd", half), ["pg"] * half)]
+    load_middle = load_x + span(load_islands, load_l) / 2
+    load_tracks = {"load": LOAD_Y + 1.85, "loadd": LOAD_Y + 2.55, "vdd": LOAD_Y + 3.25}
+    load = fingers(sheet, load_x, LOAD_Y, load_w, load_l, load_islands, True,
+                   reach={net: (LOAD_Y, y + 0.25) for net, y in load_tracks.items()})
+    upper_islands = [(alternate("xa", "load", half), ["vbpc"] * half), (["xda", "loadd"], ["vbpc"]),
+                     (alternate("load", "xa", half), ["vbpc"] * half)]
+    upper_tracks = {"xa": ROW_Y + 0.6, "xda": ROW_Y + 1.5, "load": ROW_Y + 2.5, "loadd": ROW_Y + 3.4}
+    upper = fingers(sheet, load_middle - span(upper_islands, upper_l) / 2, ROW_Y, upper_w, upper_l, upper_islands, True, lvt=True)
+
+    # follower sources left of the guard ring, in the second well, and the follower in its own well
+    source_islands = [(alternate("vdd", "out", units_of("ms_units")), ["pg"] * units_of("ms_units"))]
+    source_x = guard_left - GUARD_GAP - WELL_MARGIN - span(source_islands, source_l)
+    pmos_left = source_x - WELL_MARGIN
+    follower_islands = [(alternate("vss", "out", units_of("mf_units")), ["xf"] * units_of("mf_units"))]
+    follower_x = pmos_left - WELL_GAP - WELL_MARGIN - span(follower_islands, follower_l)
+    sources = fingers(sheet, source_x, ROW_Y, source_w, source_l, source_islands, True)
+    followers = fingers(sheet, follower_x, ROW_Y, follower_w, follower_l, follower_islands, True, lvt=True)
+
+    # dummy sources in the second well, the dummy follower in its own well right of it
+    if trim_l != source_l:
+        raise SystemExit("the divider's source shares the gates of the dummy's sources, so mst and ms need one length")
+    dummy_source_islands = [(alternate("vdd", "vdum", units_of("msd_units")), ["pg"] * units_of("msd_units")),
+                            (["vdum", "vdd"], ["pg"], trim_w)]
+    dummy_source_x = load_x + span(load_islands, load_l) + ROW_GAP
+    pmos_right = dummy_source_x + span(dummy_source_islands, source_l) + WELL_MARGIN
+    dummy_follower_islands = [(alternate("vss", "vdum", units_of("mfd_units")), ["xdf"] * units_of("mfd_units"))]
+    dummy_follower_x = pmos_right + WELL_GAP + WELL_MARGIN
+    dummy_sources = fingers(sheet, dummy_source_x, ROW_Y, source_w, source_l, dummy_source_islands, True)
+    dummy_followers = fingers(sheet, dummy_follower_x, ROW_Y, follower_w, follower_l, dummy_follower_islands, True, lvt=True)
+
+    # Join the two halves of the second well over the p+ ring, so that every PMOS
+    # but the input and the followers shares one well.
+    arch = guard_top + GUARD_GAP
+    for x0, x1 in ((pmos_left, guard_left - GUARD_GAP), (guard_right + GUARD_GAP, pmos_right)):
+        box(cell, NWELL, x0, WELL_Y, x1, arch + ARCH)
+        for y in (WELL_TAP_Y, TOP_TAP_Y):
+            tap(sheet, "vdd", x0 + 0.2, x1 - 0.2, y, True)
+    box(cell, NWELL, pmos_left, arch, pmos_right, arch + ARCH)
+
+    # bridge the well taps to the input's n+ ring on met2
+    box(cell, MET2, pmos_left + 0.2, WELL_TAP_Y, pmos_right - 0.2, WELL_TAP_Y + TAP_HEIGHT)
     for net, x, islands in (("out", follower_x, follower_islands), ("vdum", dummy_follower_x, dummy_follower_islands)):
-        right = x + span(islands, 0.5)
+        right = x + span(islands, follower_l)
         tap(sheet, net, x - 0.3, right + 0.3, FOLLOWER_TAP_Y, True)
         box(cell, NWELL, x - WELL_MARGIN, WELL_Y, right + WELL_MARGIN, FOLLOWER_TAP_Y + TAP_HEIGHT + 0.3)
 
-    # met2 tracks over the rows
+    # met2 tracks over the rows, the sink's fold track split around the dummy's unit
     xa_x, xda_x, loadd_x = load_middle - 6, load_middle - 3, load_middle + 1
+    fold_x = (centre - 12, centre + 12)
+    pg_x, vdd_x = load_middle + 7, load_middle + 10
     track(sheet, "xa", cascode["xa"] + [xa_x], cascode_tracks["xa"])
     track(sheet, "fold", cascode["fold"], cascode_tracks["fold"])
     track(sheet, "foldd", cascode["foldd"] + [centre], cascode_tracks["foldd"])
     track(sheet, "xda", cascode["xda"] + [xda_x], cascode_tracks["xda"])
     track(sheet, "vss", sink["vss"], sink_tracks["vss"], 1.0)
+    track(sheet, "fold", [x for x in sink["fold"] if x < centre] + [fold_x[0]], sink_tracks["fold"])
+    track(sheet, "fold", [x for x in sink["fold"] if x > centre] + [fold_x[1]], sink_tracks["fold"])
+    track(sheet, "foldd", sink["foldd"], sink_tracks["foldd"])
     for net in ("fold", "foldd"):
-        track(sheet, net, sink[net], sink_tracks[net])
         track(sheet, net, inputs[net], input_tracks[net])
     track(sheet, "vdd", inputs["vdd"], input_tracks["vdd"], 1.0)
     for net, y in upper_tracks.items():
@@ -334,11 +419,11 @@ def draw(lib, labels=False):
     line(sheet, "xdf", [centre, dummy_xdf], XDF_Y)
 
     # inner trunks
-    below, above = ROW_Y - BAR, ROW_Y + 20 + BAR
+    below, above = ROW_Y - BAR, ROW_Y + input_w + BAR
     well_tap, top_tap = WELL_TAP_Y + TAP_HEIGHT / 2, TOP_TAP_Y + TAP_HEIGHT / 2
     lower_tap, upper_tap = LOWER_TAP_Y + TAP_HEIGHT / 2, UPPER_TAP_Y + TAP_HEIGHT / 2
     trunk(sheet, "foldd", centre, cascode_tracks["foldd"], input_tracks["foldd"])
-    for x in (centre - 12, centre + 12):
+    for x in fold_x:
         trunk(sheet, "fold", x, cascode_tracks["fold"], input_tracks["fold"])
     trunk(sheet, "in", centre + 3, below, above)
     trunk(sheet, "loadd", loadd_x, upper_tracks["loadd"], load_tracks["loadd"])
@@ -347,7 +432,7 @@ def draw(lib, labels=False):
         trunk(sheet, "vss", x, lower_tap, upper_tap)
     for x in (follower_x, dummy_follower_x):
         trunk(sheet, "vss", x + 3.5, upper_tap, ROW_Y + 5)
-    trunk(sheet, "vdd", load_middle + 10, well_tap, top_tap)
+    trunk(sheet, "vdd", vdd_x, well_tap, top_tap)
     trunk(sheet, "vdd", source_x + 4, well_tap, ROW_Y + 3)
     trunk(sheet, "vdd", dummy_source_x + 4, well_tap, ROW_Y + 2)
     for x in (left_pg, right_pg):
@@ -364,7 +449,7 @@ def draw(lib, labels=False):
     pin(sheet, pins, "xa", xa_x, cascode_tracks["xa"])
     pin(sheet, pins, "xda", xda_x, cascode_tracks["xda"])
     pin(sheet, pins, "vbpc", load_middle, below)
-    pin(sheet, pins, "pg", load_middle + 7, LOAD_Y - BAR)
+    pin(sheet, pins, "pg", pg_x, LOAD_Y - BAR)
     pin(sheet, pins, "xf", follower_x + 2, below)
     pin(sheet, pins, "out", follower_x + 5, ROW_Y + 1)
     pin(sheet, pins, "vdum", dummy_follower_x + 5, ROW_Y + 1)
