@@ -1,5 +1,5 @@
 Drawn core loop gain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/csa_bias.spice
 .include cells/bias.spice
 

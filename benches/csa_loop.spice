@@ -1,5 +1,5 @@
 Charge amplifier loop gain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/channel.spice
 
 * channel with the charge amplifier loop brought out at x

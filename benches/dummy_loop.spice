@@ -1,5 +1,5 @@
 Dummy preamplifier loop gain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/channel.spice
 
 * channel with the dummy's unity-feedback loop brought out

@@ -1,5 +1,5 @@
 Integrator loop gains
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/channel.spice
 
 * channels with one integrator brought out at its output (oa amplifier side, of load side)

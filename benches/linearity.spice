@@ -1,5 +1,5 @@
 Channel linearity from 0.4 to 20 fC
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/channel.spice
 
 * supply and reference

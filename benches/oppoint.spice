@@ -1,5 +1,5 @@
 Charge amplifier operating point
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/channel.spice
 
 * supply and reference

@@ -1,5 +1,5 @@
 Channel start-up from a supply ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells/channel.spice
 
 * supply ramps from zero in 1 ms, then steps by 1 mV at 1.6 ms

@@ -76,7 +76,8 @@ def write(name, lines):
 
 # drawn leaf: the signal path and every matched device, without wire loads
 core = ["* csa_core charge amplifier and pole-zero, drawn",
-        "* Typed out by make_csa_pz.py beside this file. Change the sizes there and rerun it.",
+        "* Typed out by make_csa_pz.py beside this file from the sizes in csa_core.toml,",
+        "* which the layout reads too. Change them there and rerun it.",
         "* The layout gives the wiring, so this netlist has no wire loads. x and xd of the",
         "* charge amplifier and of its dummy come out as two ports each, joined in csa_pz.", "",
         ".subckt csa_core in xa xf xda xdf out pz vdum pg vbn vcn vbpc vdd vss", ""]

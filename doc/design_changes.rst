@@ -156,10 +156,11 @@ three changes that the block runs called for.
 - The CSA amplifier is a transconductance into an output node with its
   resistance and capacitance, behind one real pole and one pole pair, which
   the fit needs to follow the closed-loop edge of the charge step. The fit
-  uses the loop gain above 20 kHz only. Below it the block's loop gain falls
-  from about 15,000 at DC to about 5,500 between 10 and 40 kHz, for a reason
-  not found, and one amplifier cannot follow both. The model's DC gain (about
-  9,100 at tt) is therefore not the transistors'.
+  uses the loop gain above 20 kHz only, where the pulse has its energy. The
+  block's loop record is one plain pole there and below: about 15,000 at DC,
+  falling as 1/f from about 600 Hz, with |T| f about 9.4 MHz between 3 and
+  40 kHz at tt (model testbench at tt, csa_loop.txt of its block runs). The
+  model's DC gain is a fitted equivalent and not the transistors'.
 - The integrator is a two-stage amplifier with a Miller capacitor, its zero
   resistor, and a current limit on the second stage, in place of one pole and an
   output resistance. The single pole missed the stage gain by about 3% in the

@@ -159,7 +159,12 @@ def same_point(corner, point):
         corner.get("res", "typ") == point.get("res", "typ") and corner.get("cap", "typ") == point.get("cap", "typ")
 
 
-def thin_points(margins, points):
+def open_rows(path=ROOT / "signoff" / "pending"):
+    """Rows that signoff/pending holds open, whose misses are recorded there."""
+    return {match[1] for match in re.finditer(r"(?m)^nephos:spec:(\w+)\s", path.read_text())}
+
+
+def thin_points(margins, points, skipped=frozenset()):
     """Grid points where a row comes within its thin margin, and whether the sign-off runs each."""
     corners = []
     for path in LIMITS:
@@ -167,7 +172,8 @@ def thin_points(margins, points):
             corners += tomllib.load(handle).get("corner", [])
     result = []
     for point in points:
-        rows = sorted(row for row, (_, left, unit) in margins[point["name"]].items() if thin(left, unit))
+        rows = sorted(row for row, (_, left, unit) in margins[point["name"]].items()
+                      if thin(left, unit) and row not in skipped)
         if rows:
             held = [corner["name"] for corner in corners if same_point(corner, point)]
             result.append((point["name"], rows, held[0] if held else None))
@@ -225,9 +231,12 @@ def grid_table(figures, names, margins):
     return rst(head, rows)
 
 
-def thin_table(found):
+def thin_table(found, skipped):
     head = ["point", "rows within 2 % (3 deg)", "sign-off corner"]
-    return rst(head, [[name, ", ".join(rows), held or "not run by the sign-off"] for name, rows, held in found])
+    table = rst(head, [[name, ", ".join(rows), held or "not run by the sign-off"] for name, rows, held in found])
+    if not skipped:
+        return table
+    return table + f"\n\nOpen rows of signoff/pending, not counted here: {', '.join(sorted(skipped))}."
 
 
 def write_section(text, tag, body):
@@ -273,12 +282,13 @@ def main(argv=None):
             print(f"{row}: worst {value:.4g} at {point}, margin {left:.2f}{' deg' if unit == 'deg' else ' %'}, {count} outside")
         if args.points:
             return 0
-        found = thin_points(margins, points)
+        skipped = open_rows()
+        found = thin_points(margins, points, skipped)
         view = "schematic" if args.schematic else "extracted"
         stamp = f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` on {date.today().isoformat()}, {view} core."
         text = DOCUMENT.read_text()
         text = write_section(text, f"worst {view}", stamp + "\n\n" + worst_table(worst) + "\n\n" + extra_lines(figures, names))
-        text = write_section(text, f"thin {view}", thin_table(found))
+        text = write_section(text, f"thin {view}", thin_table(found, skipped))
         text = write_section(text, f"grid {view}", grid_table(figures, names, margins))
         DOCUMENT.write_text(text)
     except CrossingError as error:

@@ -12,6 +12,7 @@ import numpy as np
 
 from . import fit_csa, fit_integrator, measure, post
 from .corners import run_ngspice
+from .decks import rewrite
 from .pulses import pulse_heights
 from .waves import WaveError, column, read_table
 
@@ -119,23 +120,6 @@ def corner_params(header_text):
     if not any(line.startswith(".param vdd") for line in lines):
         raise ModelError("the corner header sets no vdd")
     return "\n".join(lines)
-
-
-def rewrite(deck_text, kit, channel, instance=None, control=()):
-    """A channel testbench with its kit, its channel include, its instance and its control block replaced."""
-    lines = []
-    for line in deck_text.splitlines():
-        if line.startswith(".lib "):
-            lines += kit
-        elif line.startswith(".include cells/channel.spice"):
-            lines += channel
-        elif instance and re.match(r"xdut .* channel\s*$", line):
-            lines.append(re.sub(r"channel\s*$", instance, line))
-        elif line.strip() == ".control":
-            lines += [line, *control]
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def as_transistors(deck_text):

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, post
 from .corners import corners, header, pdk_root, run_ngspice
-from .pulses import one_pulse
-from .waves import column, read_table
+from .decks import rewrite
+from .waves import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "csa_core", "csa_bias", "integrator", "channel"]
@@ -29,18 +29,14 @@ def cell_file(cell, extracted):
 
 def deck(corner_header, extracted=False):
     """The noise testbench with the models inlined and a per-device summary."""
-    lines = []
-    for line in (ROOT / "benches" / "noise.spice").read_text().splitlines():
-        if line.startswith(".lib "):
-            lines.append(corner_header)
-        elif line.startswith(".include cells/"):
-            lines += [f".include {cell_file(cell, extracted)}" for cell in CELLS]
-        elif line.startswith("noise "):
-            lines.append(line + " 1")
-            lines += ["setplot noise2", "print all", "setplot noise1"]
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+    def summary(line):
+        if line.startswith("noise "):
+            return [line + " 1", "setplot noise2", "print all", "setplot noise1"]
+        return [line]
+
+    text = (ROOT / "benches" / "noise.spice").read_text()
+    cells = [f".include {cell_file(cell, extracted)}" for cell in CELLS]
+    return rewrite(text, [corner_header], cells, edit=summary)
 
 
 def contributions(log_text):
@@ -97,20 +93,15 @@ def group(name, drawn=None):
 def report(folder, drawn=None):
     log = (folder / "noise.log").read_text()
     devices = contributions(log)
-    table = read_table(folder / "noise_pulse.txt")
-    time = column(table, "time")
-    charge, arrival = one_pulse(time, column(table, "i(vq)"))
-    height, _, _ = measure.peak(time, column(table, "v(out)"), arrival)
-    per_electron = height / (charge / measure.ELECTRON)
+    total, noise_rms = post.enc(read_table(folder / "noise.txt"), read_table(folder / "noise_pulse.txt"))
+    per_electron = noise_rms / total
 
     groups = {}
     for name, value in devices.items():
         key = group(name, drawn)
         groups[key] = groups.get(key, 0.0) + value ** 2
-    spectrum = read_table(folder / "noise.txt")
-    total = measure.integrated_rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
     rows = sorted(((np.sqrt(power) / per_electron, key) for key, power in groups.items()), reverse=True)
-    return rows, total / per_electron
+    return rows, total
 
 
 def main(argv=None):

@@ -32,3 +32,14 @@ def test_generated_files_are_current(tmp_path):
         assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
     result = subprocess.run([sys.executable, "-m", "nephos.oppoint", "--check"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
+
+
+def test_testbenches_name_no_machine_path():
+    decks = sorted((ROOT / "benches").rglob("*.spice"))
+    assert decks
+    for deck in decks:
+        lines = [line for line in deck.read_text().splitlines() if line.startswith(".lib ")]
+        if deck.parent.name == "model":
+            assert not lines, deck
+        else:
+            assert lines == [".lib sky130.lib.spice tt"], deck

@@ -100,3 +100,13 @@ def test_thin_points_name_the_signoff_corner():
                "tt_typ_cold_1v9": {"noise": (300.0, 25.0, "e- rms"), "dummy_stability": (47.0, 2.0, "deg")}}
     found = crossings.thin_points(margins, points)
     assert found == [("ss_high_hot_1v7", ["noise"], "ss_hot"), ("tt_typ_cold_1v9", ["dummy_stability"], None)]
+
+
+def test_thin_points_leave_out_open_rows(tmp_path):
+    points = [dict(name="sf_low_cold_1v7", process="sf", vdd=1.7, temp=-20, res="low", cap="low")]
+    margins = {"sf_low_cold_1v7": {"csa_open_loop_gain": (55.5, -30.7, "dB"), "peaking_time": (1.45, 3.6, "us")}}
+    pending = tmp_path / "pending"
+    pending.write_text("nephos:spec:csa_open_loop_gain  55 dB at sf_low_cold_1v7\nsecond_shaping_time  not built\n")
+    assert crossings.open_rows(pending) == {"csa_open_loop_gain"}
+    assert crossings.thin_points(margins, points, {"csa_open_loop_gain"}) == []
+    assert crossings.thin_points(margins, points)[0][1] == ["csa_open_loop_gain"]
