@@ -135,9 +135,9 @@ The input transistor's source is the `vdd` pin, so a supply step looks like char
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-Every parameter comes from block simulations at the corner in use. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.35% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
+The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci, and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.35% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
 
-The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so at tt the transistors leave 1% nonlinearity at 34 fC and the model only above 40 fC (0.18% up to 40 fC). Its CSA does not clip at `x`. After 200 fC it still recovers like the transistors (9.4 against 9.2 us at tt, a hand run of the model's pulse testbench), but for larger overloads the review of the model estimates that it recovers faster than they do. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
+The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so the transistors leave 1% nonlinearity at 34 fC at tt (section Dynamic range) and the model reads linear further. Its CSA does not clip at `x`, and the review of the model estimates that it recovers from a large overload faster than the transistors do. No committed testbench runs the model beyond 20 fC or through an overload. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
 ## Layout
 
