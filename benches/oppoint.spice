@@ -139,6 +139,12 @@ let node = v(xdut.xcsa.xbias.nb6)
 echo "op node nb6: $&node V"
 let node = v(xdut.xcsa.xbias.nb7)
 echo "op node nb7: $&node V"
+let node = v(xdut.xcsa.xbias.pmir)
+echo "op node pmir: $&node V"
+let node = v(xdut.xcsa.xbias.vcr)
+echo "op node vcr: $&node V"
+let node = v(xdut.xcsa.xbias.rep)
+echo "op node rep: $&node V"
 let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmpb.msky130_fd_pr__pfet_01v8[id])
 let vds = abs(@m.xdut.xcsa.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xcsa.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
@@ -199,14 +205,29 @@ let vds = abs(@m.xdut.xcsa.xbias.xmpcp.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xcsa.xbias.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = 1000 * (vds - vdsat)
 echo "op xmpcp: id $&idev uA, vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
-let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmpcn.msky130_fd_pr__pfet_01v8[id])
-let vds = abs(@m.xdut.xcsa.xbias.xmpcn.msky130_fd_pr__pfet_01v8[vds])
-let vdsat = abs(@m.xdut.xcsa.xbias.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
+let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmrm.msky130_fd_pr__nfet_01v8[id])
+let vds = abs(@m.xdut.xcsa.xbias.xmrm.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xcsa.xbias.xmrm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000 * (vds - vdsat)
+echo "op xmrm: id $&idev uA, vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
+let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmpm.msky130_fd_pr__pfet_01v8_lvt[id])
+let vds = abs(@m.xdut.xcsa.xbias.xmpm.msky130_fd_pr__pfet_01v8_lvt[vds])
+let vdsat = abs(@m.xdut.xcsa.xbias.xmpm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = 1000 * (vds - vdsat)
+echo "op xmpm: id $&idev uA, vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
+let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id])
+let vds = abs(@m.xdut.xcsa.xbias.xmpcn.msky130_fd_pr__pfet_01v8_lvt[vds])
+let vdsat = abs(@m.xdut.xcsa.xbias.xmpcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin = 1000 * (vds - vdsat)
 echo "op xmpcn: id $&idev uA, vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
-let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmcn.msky130_fd_pr__pfet_01v8_lvt[id])
-let vds = abs(@m.xdut.xcsa.xbias.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds])
-let vdsat = abs(@m.xdut.xcsa.xbias.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmrs.msky130_fd_pr__nfet_01v8[id])
+let vds = abs(@m.xdut.xcsa.xbias.xmrs.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xcsa.xbias.xmrs.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000 * (vds - vdsat)
+echo "op xmrs: id $&idev uA, vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
+let idev = 1e6 * abs(@m.xdut.xcsa.xbias.xmcn.msky130_fd_pr__nfet_01v8[id])
+let vds = abs(@m.xdut.xcsa.xbias.xmcn.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xcsa.xbias.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
 let margin = 1000 * (vds - vdsat)
 echo "op xmcn: id $&idev uA, vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
 * end of operating point

@@ -45,10 +45,37 @@ xmnb8 nb7 nbias vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=16 nf=2 ad=4.176 as=8.3
 xmncp vbpc nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VSG of the cascode plus about 0.45 V across the load
 xmpcp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 to 4 uA, so the follower's noise at vcn stays low, L 2 as the mirrors
-xmpcn vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* low density so the folding node sits 0.17 V under x at ss_cold, W*L 32 um^2 against 1/f
-xmcn vss xdf vcn vcn sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* cascode gate replica
+* Feed the replica sink a fixed share of its saturation current, so it sits in triode at a
+* fixed share of its VDSAT. The denser diode above it adds about 0.4 VDSAT more than a cascode
+* unit's VGS, which puts the folding node 60 to 95 mV above the sinks' VDSAT at every corner.
+* a quarter sink unit in saturation, the replica's current reference
+xmrm pmir vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=16 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
+* lvt and wide so the reference keeps its drain clear of triode, L 4 so the feed ratio holds
+xmpm pmir pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 0.91 of the reference, so the replica sink sits at 0.73 to 0.86 of its VDSAT
+xmpcn vcr pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.8 l=4 nf=1 ad=6.322 as=6.322 pd=44.18 ps=44.18
+* the same quarter unit, fed below its saturation current
+xmrs rep vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=16 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
+* denser than a cascode unit and in its size bin, its overdrive lifts the folding node clear of VDSAT
+xmcn vcr vcr rep vss sky130_fd_pr__nfet_01v8 w=3.2 l=3.8 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrc1 vcr vcn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc2 vcn1 vcn2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc3 vcn2 vcn3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc4 vcn3 vcn4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc5 vcn4 vcn5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc6 vcn5 vcn6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc7 vcn6 vcn7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc8 vcn7 vcn8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc9 vcn8 vcn9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrc10 vcn9 vcn vss sky130_fd_pr__res_high_po w=0.35 l=200
+* 10 pF with 2 MOhm keeps the replica's noise off the cascode gates
+xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+* dummy output load
+* Load the dummy's x as the former cascode-gate follower did, because the dummy's phase
+* margin falls to 44 degrees at ss with low passives at -20 C without it.
+xcdum xdf vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * sink gate filter
 * Use a large capacitor, because the filter resistor's noise reaches the input
@@ -159,6 +186,9 @@ cw_pg pg vss 10f $ wire estimate
 cw_vbn vbn vss 10f $ wire estimate
 cw_vbpc vbpc vss 3f $ wire estimate
 cw_vcn vcn vss 5f $ wire estimate
+cw_vcr vcr vss 2f $ wire estimate
+cw_rep rep vss 2f $ wire estimate
+cw_pmir pmir vss 2f $ wire estimate
 cw_xdf xdf vss 3f $ wire estimate
 cw_vdum vdum vss 5f $ wire estimate
 cw_ref1 ref1 vss 5f $ wire estimate
@@ -190,6 +220,15 @@ cw_vbn6 vbn6 vss 1f $ wire estimate
 cw_vbn7 vbn7 vss 1f $ wire estimate
 cw_vbn8 vbn8 vss 1f $ wire estimate
 cw_vbn9 vbn9 vss 1f $ wire estimate
+cw_vcn1 vcn1 vss 1f $ wire estimate
+cw_vcn2 vcn2 vss 1f $ wire estimate
+cw_vcn3 vcn3 vss 1f $ wire estimate
+cw_vcn4 vcn4 vss 1f $ wire estimate
+cw_vcn5 vcn5 vss 1f $ wire estimate
+cw_vcn6 vcn6 vss 1f $ wire estimate
+cw_vcn7 vcn7 vss 1f $ wire estimate
+cw_vcn8 vcn8 vss 1f $ wire estimate
+cw_vcn9 vcn9 vss 1f $ wire estimate
 cw_rd1_1 rd1_1 vss 1f $ wire estimate
 cw_rd1_2 rd1_2 vss 1f $ wire estimate
 cw_rd1_3 rd1_3 vss 1f $ wire estimate

@@ -24,8 +24,8 @@ def mos(name, d, g, s, b, model, w, l, nf):
 P = dict(
     m1=(80, 0.5, 4), m2=(28.8, 16, 2),
     m3=(4, 2, 1), m4=(1.25, 2, 1), mpb=(4, 2, 1), m5=(4, 1, 1), copies=10,
-    mpnb=(2.705, 2, 1), mpcn=(1.68, 2, 1), mncp=(0.42, 8, 1), mpcp=(2, 2, 1),
-    mcn=(32, 1, 4),
+    mpnb=(2.705, 2, 1), mncp=(0.42, 8, 1), mpcp=(2, 2, 1),
+    mrs=(7.2, 16, 1), mpm=(24, 4, 1), mpcn=(21.8, 4, 1), mcn=(3.2, 3.8, 1), cascode_legs=10, ccn=10.0, cdum=0.5,
     mf=(10, 0.5, 1), ms=(4, 2, 1), mf_units=8, ms_units=8,
     mfd_units=12, msd_units=12, mst=(2.34, 2, 1),
     rleg=200, rf_legs=40, filter_legs=10, cfil=99.85,
@@ -160,8 +160,26 @@ for i in range(8):
     bias.append(mos(f"xmnb{i+1}", chain[i], "nbias", chain[i+1], "vss", "nfet_01v8", P["m2"][0], P["m2"][1], int(P["m2"][2])))
 add(dev("xmncp", "vbpc", "nbias", "vss", "vss", "nfet_01v8", "mncp", "long device for 0.8 uA into the cascode diode"))
 add(dev("xmpcp", "vbpc", "vbpc", "vdd", "vdd", "pfet_01v8", "mpcp", "VSG of the cascode plus about 0.45 V across the load"))
-add(dev("xmpcn", "vcn", "pg", "vdd", "vdd", "pfet_01v8", "mpcn", "2 to 4 uA, so the follower's noise at vcn stays low, L 2 as the mirrors"))
-add(dev("xmcn", "vss", "xdf", "vcn", "vcn", "pfet_01v8_lvt", "mcn", "low density so the folding node sits 0.17 V under x at ss_cold, W*L 32 um^2 against 1/f"))
+add([""])
+
+add(["* cascode gate replica",
+     "* Feed the replica sink a fixed share of its saturation current, so it sits in triode at a",
+     "* fixed share of its VDSAT. The denser diode above it adds about 0.4 VDSAT more than a cascode",
+     "* unit's VGS, which puts the folding node 60 to 95 mV above the sinks' VDSAT at every corner."])
+add(dev("xmrm", "pmir", "vbn", "vss", "vss", "nfet_01v8", "mrs", "a quarter sink unit in saturation, the replica's current reference"))
+add(dev("xmpm", "pmir", "pmir", "vdd", "vdd", "pfet_01v8_lvt", "mpm", "lvt and wide so the reference keeps its drain clear of triode, L 4 so the feed ratio holds"))
+add(dev("xmpcn", "vcr", "pmir", "vdd", "vdd", "pfet_01v8_lvt", "mpcn", "0.91 of the reference, so the replica sink sits at 0.73 to 0.86 of its VDSAT"))
+add(dev("xmrs", "rep", "vbn", "vss", "vss", "nfet_01v8", "mrs", "the same quarter unit, fed below its saturation current"))
+add(dev("xmcn", "vcr", "vcr", "rep", "vss", "nfet_01v8", "mcn", "denser than a cascode unit and in its size bin, its overdrive lifts the folding node clear of VDSAT"))
+nodes = ["vcr"] + [f"vcn{i}" for i in range(1, int(P["cascode_legs"]))] + ["vcn"]
+for i in range(int(P["cascode_legs"])):
+    bias.append(f"xrc{i+1} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=0.35 l={P['rleg']:g}")
+add([f"* {P['ccn']:g} pF with {P['cascode_legs'] * 0.2:g} MOhm keeps the replica's noise off the cascode gates",
+     f"xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w={side(P['ccn']):g} l={side(P['ccn']):g}"])
+add(["* dummy output load",
+     "* Load the dummy's x as the former cascode-gate follower did, because the dummy's phase",
+     "* margin falls to 44 degrees at ss with low passives at -20 C without it.",
+     f"xcdum xdf vss sky130_fd_pr__cap_mim_m3_1 w={side(P['cdum']):g} l={side(P['cdum']):g}"])
 add([""])
 
 add(["* sink gate filter", "* Use a large capacitor, because the filter resistor's noise reaches the input",
@@ -189,11 +207,14 @@ for k in range(count):
 add([""])
 
 add(["* wire loads, with the routes to the drawn leaf"])
-wires = dict(nb1=1, nb2=1, nb3=1, nb4=1, nb5=1, nb6=1, nb7=1, nbias=3, pg=10, vbn=10, vbpc=3, vcn=5, xdf=3, vdum=5, ref1=5)
+wires = dict(nb1=1, nb2=1, nb3=1, nb4=1, nb5=1, nb6=1, nb7=1, nbias=3, pg=10, vbn=10, vbpc=3, vcn=5, vcr=2, rep=2, pmir=2,
+             xdf=3, vdum=5, ref1=5)
 for net, ff in wires.items():
     bias.append(f"cw_{net} {net} vss {ff}f $ wire estimate")
 
-for node in [f"pg{i}" for i in range(1, int(P["gate_legs"]))] + [f"vbn{i}" for i in range(1, int(P["filter_legs"]))] + wire_nodes:
+legs = [f"pg{i}" for i in range(1, int(P["gate_legs"]))] + [f"vbn{i}" for i in range(1, int(P["filter_legs"]))]
+legs += [f"vcn{i}" for i in range(1, int(P["cascode_legs"]))]
+for node in legs + wire_nodes:
     bias.append(f"cw_{node} {node} vss 1f $ wire estimate")
 bias.append(".ends csa_bias")
 write("csa_bias.spice", bias)
