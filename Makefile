@@ -39,10 +39,15 @@ test: venv
 $(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# operating point of every charge amplifier device, on the schematic
+# operating point of every charge amplifier device at CORNER, on the schematic; without
+# CORNER, the folding sink's and cascode's VDS less VDSAT at the grid's extreme points
 oppoint: venv
+ifeq ($(origin CORNER),file)
+	$(PYTHON) -m nephos.oppoint margins
+else
 	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic
 	grep -h '^op ' build/signoff/nephos.sim.oppoint/spec/oppoint/$(CORNER)/run.log
+endif
 
 # equivalent noise charge by source, into build/noise (VIEW=schematic for the drawn core's schematic)
 noise-breakdown: venv extract

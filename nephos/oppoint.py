@@ -1,6 +1,8 @@
 """Operating-point printout of the charge amplifier."""
 
+import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +11,16 @@ DECK = ROOT / "benches" / "oppoint.spice"
 BEGIN = "* operating point, typed out by nephos/oppoint.py from cells/csa_core.spice and cells/csa_bias.spice"
 END = "* end of operating point"
 CHANNEL = "xdut.xcsa"
+GRID = "benches/crossings.toml"
+RUNS = ROOT / "build" / "signoff" / "crossings.sim.oppoint" / "spec" / "oppoint"
+
+# The cascode has least room when hot with low passives at 1.7 V, and the sink has its
+# smallest VDSAT when cold with high passives; the split pairs match these at DC.
+EXTREMES = [f"{process}_{passives}_{temp}_1v7" for process in ("tt", "ss", "ff", "sf", "fs")
+            for passives in ("low", "high") for temp in ("cold", "hot")]
+FOLD = {"sink": "xm2_1", "cascode": "xm3_1"}
+NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+PRINTED = re.compile(rf"^op (\w+): id {NUMBER} uA, vds {NUMBER} V, vdsat {NUMBER} V, margin {NUMBER} mV$")
 
 # leaves of csa_pz, their instance and the channel's names of their ports
 LEAVES = {
@@ -65,9 +77,68 @@ def block(cell, text, printed):
     return lines
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    check = "--check" in argv
+class OppointError(Exception):
+    pass
+
+
+def fold_margins(text):
+    """VDS minus VDSAT of one folding sink and one cascode unit, in mV, from one printout."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "op":
+            continue
+        name = words[1].rstrip(":")
+        role = next((role for role, device in FOLD.items() if device == name), None)
+        if role is None:
+            continue
+        match = PRINTED.match(line.strip())
+        if not match:
+            raise OppointError(f"unreadable line for {name}: {line.strip()!r}")
+        found[role] = 1000 * (float(match[3]) - float(match[4]))
+    missing = [FOLD[role] for role in FOLD if role not in found]
+    if missing:
+        raise OppointError(f"no line for {', '.join(missing)}")
+    return found
+
+
+def worst(margins):
+    """The point with the least margin for each device, as (point, mV)."""
+    if not margins:
+        raise OppointError("no points")
+    return {role: min(((point, found[role]) for point, found in margins.items()), key=lambda item: item[1])
+            for role in FOLD}
+
+
+def table(margins):
+    rows = ["| point | sink VDS - VDSAT (mV) | cascode VDS - VDSAT (mV) |", "|---|---|---|"]
+    for point, found in margins.items():
+        rows.append(f"| {point} | {found['sink']:.0f} | {found['cascode']:.0f} |")
+    least = worst(margins)
+    rows.append("| least | " + " | ".join(f"{value:.0f} at {point}" for point, value in least.values()) + " |")
+    return "\n".join(rows)
+
+
+def run_points(points, jobs):
+    """Margins at grid points, from signoff sim on the schematic."""
+    command = ["signoff", "sim", GRID, "oppoint", "--corner", ",".join(points), "--schematic", "-j", str(jobs)]
+    print(f"running the operating point at {len(points)} grid points on the schematic", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise OppointError(f"signoff sim failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    margins = {}
+    for point in points:
+        log = RUNS / point / "run.log"
+        if not log.exists():
+            raise OppointError(f"no printout at {point}")
+        try:
+            margins[point] = fold_margins(log.read_text())
+        except OppointError as error:
+            raise OppointError(f"{point}: {error}") from None
+    return margins
+
+
+def write_deck(check):
     deck = DECK.read_text().splitlines()
     if BEGIN not in deck or END not in deck:
         raise SystemExit(f"{DECK}: no operating-point block")
@@ -84,6 +155,26 @@ def main(argv=None):
         return 0
     DECK.write_text("\n".join(new) + "\n")
     print(f"wrote {DECK}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="type out the operating-point deck, or print the folding margins")
+    parser.add_argument("--check", action="store_true", help="only compare the deck with the cells")
+    commands = parser.add_subparsers(dest="command")
+    margins = commands.add_parser("margins", help="sink and cascode margins at grid points")
+    margins.add_argument("--points", help="grid points with commas, by default the extremes")
+    margins.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    if args.command != "margins":
+        return write_deck(args.check)
+
+    points = args.points.split(",") if args.points else EXTREMES
+    try:
+        print(table(run_points(points, args.jobs)))
+    except OppointError as error:
+        print(f"oppoint: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
