@@ -93,7 +93,17 @@ Charge amplifier
 - 0.5 pF of MIM at ``x`` sets the loop's unity-gain frequency near 14 MHz at tt,
   because the larger sink lowered the pole at the folding node
   (note ``csa_pz-fold-pole``).
-- The cascode-gate follower runs at about 4 uA with a 32/1 um device.
+- The cascode gate ``vcn`` comes from a replica of the folding sink in
+  csa_bias rather than from a follower on the dummy's ``x``. Two quarter sink
+  units on ``vbn`` (7.2/16 um) set a reference current and carry 0.91 of it in
+  triode, and a diode in the cascodes' size bin (3.2/3.8 um) on top lifts the
+  folding node to 63 to 94 mV above the sinks' VDSAT at every grid point (on
+  the schematic), with 2 MOhm and 10 pF between the replica and the cascode
+  gates. The plan named one sink unit and one cascode unit, which would draw
+  about 30 uA. The quarter units draw about a quarter of that each, and the
+  diode is made denser than a cascode unit so that its extra VGS gives the
+  margin (note ``csa_pz-cascode-bias-corners``). The dummy's ``x`` keeps 0.5
+  pF in place of the old follower's gate (note ``csa_pz-dummy-load``).
 - The PMOS mirror gates (load, follower sources, dummy) are filtered by 4 MOhm
   and 5 pF (note ``csa_pz-bias-noise``).
 
@@ -202,10 +212,13 @@ Budgets as simulated
        (``make noise-breakdown CORNER=ss_hot``)
    * - power at tt
      - 1.24 mW
-     - 1.22 mW
+     - 1.24 mW
    * - baseline, 3 sigma of 30 samples
      - 60 mV
-     - 54 to 62 mV, mean and 3 sigma, at the five corners
+     - 54 to 62 mV, mean and 3 sigma, at the five corners, before the
+       cascode-gate replica. With it, tt gives 67.6 mV from a new sample set,
+       and the other four corners were not rerun
    * - CSA open-loop gain
      - above 80 dB
-     - 83.7 dB at tt, 78.5 dB at ss_cold, 79.1 dB at ss_hot
+     - 81.5 dB at tt, 79.2 dB at ss_cold, 78.6 dB at ss_hot (note
+       ``csa_pz-open-loop-gain-attempt-4``)

@@ -339,8 +339,12 @@ BIAS_DEVICES = {
     "xrv*": "divider, lower",
     "xrb*": "sink gate filter R",
     "xrg*": "mirror gate filter R",
-    "xmcn": "cascode-gate follower",
-    "xmpcn": "cascode-gate follower source",
+    "xrc*": "cascode-gate filter R",
+    "xmrm": "cascode-gate replica reference",
+    "xmpm": "cascode-gate replica mirror",
+    "xmpcn": "cascode-gate replica feed",
+    "xmrs": "cascode-gate replica sink",
+    "xmcn": "cascode-gate replica diode",
 }
 INTEGRATOR_DEVICES = {"xri*": "Ri", "xrin*": "Rin", "xritrim*": "Ri trim", "xrz*": "Rz", "xm*": "transistors"}
 
