@@ -49,13 +49,13 @@ xmpcp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 * cascode gate replica
 * Feed the replica sink a fixed share of its saturation current, so it sits in triode at a
 * fixed share of its VDSAT. The denser diode above it adds about 0.4 VDSAT more than a cascode
-* unit's VGS, which puts the folding node 60 to 95 mV above the sinks' VDSAT at every corner.
+* unit's VGS, which puts the folding node 60 to 90 mV above the sinks' VDSAT at every corner.
 * a quarter sink unit in saturation, the replica's current reference
 xmrm pmir vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=16 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-* lvt and wide so the reference keeps its drain clear of triode, L 4 so the feed ratio holds
-xmpm pmir pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 0.91 of the reference, so the replica sink sits at 0.73 to 0.86 of its VDSAT
-xmpcn vcr pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.8 l=4 nf=1 ad=6.322 as=6.322 pd=44.18 ps=44.18
+* lvt and wide so the reference keeps its drain clear of triode, L 7 for the feed ratio and its match
+xmpm pmir pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=7 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* 0.90 of the reference, so the replica sink sits at 0.73 to 0.83 of its VDSAT
+xmpcn vcr pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.9 l=7 nf=1 ad=10.991 as=10.991 pd=76.38 ps=76.38
 * the same quarter unit, fed below its saturation current
 xmrs rep vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=16 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 * denser than a cascode unit and in its size bin, its overdrive lifts the folding node clear of VDSAT

@@ -25,7 +25,7 @@ P = dict(
     m1=(80, 0.5, 4), m2=(28.8, 16, 2),
     m3=(4, 2, 1), m4=(1.25, 2, 1), mpb=(4, 2, 1), m5=(4, 1, 1), copies=10,
     mpnb=(2.705, 2, 1), mncp=(0.42, 8, 1), mpcp=(2, 2, 1),
-    mrs=(7.2, 16, 1), mpm=(24, 4, 1), mpcn=(21.8, 4, 1), mcn=(3.2, 3.8, 1), cascode_legs=10, ccn=10.0, cdum=0.5,
+    mrs=(7.2, 16, 1), mpm=(42, 7, 1), mpcn=(37.9, 7, 1), mcn=(3.2, 3.8, 1), cascode_legs=10, ccn=10.0, cdum=0.5,
     mf=(10, 0.5, 1), ms=(4, 2, 1), mf_units=8, ms_units=8,
     mfd_units=12, msd_units=12, mst=(2.34, 2, 1),
     rleg=200, rf_legs=40, filter_legs=10, cfil=99.85,
@@ -165,10 +165,10 @@ add([""])
 add(["* cascode gate replica",
      "* Feed the replica sink a fixed share of its saturation current, so it sits in triode at a",
      "* fixed share of its VDSAT. The denser diode above it adds about 0.4 VDSAT more than a cascode",
-     "* unit's VGS, which puts the folding node 60 to 95 mV above the sinks' VDSAT at every corner."])
+     "* unit's VGS, which puts the folding node 60 to 90 mV above the sinks' VDSAT at every corner."])
 add(dev("xmrm", "pmir", "vbn", "vss", "vss", "nfet_01v8", "mrs", "a quarter sink unit in saturation, the replica's current reference"))
-add(dev("xmpm", "pmir", "pmir", "vdd", "vdd", "pfet_01v8_lvt", "mpm", "lvt and wide so the reference keeps its drain clear of triode, L 4 so the feed ratio holds"))
-add(dev("xmpcn", "vcr", "pmir", "vdd", "vdd", "pfet_01v8_lvt", "mpcn", "0.91 of the reference, so the replica sink sits at 0.73 to 0.86 of its VDSAT"))
+add(dev("xmpm", "pmir", "pmir", "vdd", "vdd", "pfet_01v8_lvt", "mpm", "lvt and wide so the reference keeps its drain clear of triode, L 7 for the feed ratio and its match"))
+add(dev("xmpcn", "vcr", "pmir", "vdd", "vdd", "pfet_01v8_lvt", "mpcn", "0.90 of the reference, so the replica sink sits at 0.73 to 0.83 of its VDSAT"))
 add(dev("xmrs", "rep", "vbn", "vss", "vss", "nfet_01v8", "mrs", "the same quarter unit, fed below its saturation current"))
 add(dev("xmcn", "vcr", "vcr", "rep", "vss", "nfet_01v8", "mcn", "denser than a cascode unit and in its size bin, its overdrive lifts the folding node clear of VDSAT"))
 nodes = ["vcr"] + [f"vcn{i}" for i in range(1, int(P["cascode_legs"]))] + ["vcn"]

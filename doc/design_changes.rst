@@ -95,9 +95,9 @@ Charge amplifier
   (note ``csa_pz-fold-pole``).
 - The cascode gate ``vcn`` comes from a replica of the folding sink in
   csa_bias rather than from a follower on the dummy's ``x``. Two quarter sink
-  units on ``vbn`` (7.2/16 um) set a reference current and carry 0.91 of it in
+  units on ``vbn`` (7.2/16 um) set a reference current and carry 0.90 of it in
   triode, and a diode in the cascodes' size bin (3.2/3.8 um) on top lifts the
-  folding node to 63 to 94 mV above the sinks' VDSAT at every grid point (on
+  folding node to 60 to 87 mV above the sinks' VDSAT at every grid point (on
   the schematic), with 2 MOhm and 10 pF between the replica and the cascode
   gates. The plan named one sink unit and one cascode unit, which would draw
   about 30 uA. The quarter units draw about a quarter of that each, and the
@@ -220,5 +220,5 @@ Budgets as simulated
        and the other four corners were not rerun
    * - CSA open-loop gain
      - above 80 dB
-     - 81.5 dB at tt, 79.2 dB at ss_cold, 78.6 dB at ss_hot (note
+     - 81.2 dB at tt, 78.9 dB at ss_cold, 78.5 dB at ss_hot (note
        ``csa_pz-open-loop-gain-attempt-4``)
