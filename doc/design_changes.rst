@@ -216,8 +216,9 @@ Budgets as simulated
    * - baseline, 3 sigma of 30 samples
      - 60 mV
      - 54 to 62 mV, mean and 3 sigma, at the five corners, before the
-       cascode-gate replica. With it, tt gives 67.6 mV from a new sample set,
-       and the other four corners were not rerun
+       cascode-gate replica. With it, the five corners give 67.3 to 75.3 mV
+       (ss_cold), because the new devices change the sample set
+       (note ``csa_pz-cascode-bias-corners``)
    * - CSA open-loop gain
      - above 80 dB
      - 81.2 dB at tt, 78.9 dB at ss_cold, 78.5 dB at ss_hot (note

@@ -13,4 +13,4 @@ The feed ratio also sets how far mismatch moves the folding node, because the re
 
 The supply current at tt rises by 10.4 uA, and the idle power is 1.238 mW (1.219 mW before). The replica's noise reaches `x` through the folding node, so `vcn` sits behind 2 MOhm and 10 pF (note `csa_pz-replica-noise`). The dummy's `x` lost the old follower's gate and keeps 0.5 pF in its place (note `csa_pz-dummy-load`).
 
-Note that the mismatch baseline at tt reads 67.6 mV at 3 sigma of 30 samples, against 53.6 mV before. The new devices change the order of the kit's mismatch draws, so every device after them in the netlist gets a different sample. With the same device list in both runs, the old follower driving `vcn` and the replica driving `vcn` both give 21.6 mV of sigma, and the nominal baseline moves by less than 0.05 mV when the folding node is moved by 50 mV.
+Note that the mismatch baseline (mean and 3 sigma of 30 samples) reads 67.7 mV at tt and 67.3 to 75.3 mV at the other four corners, the most at ss_cold, against 53.6 mV at tt and at most 60.9 mV before. The limit is 80 mV. The new devices change the order of the kit's mismatch draws, so every device after them in the netlist gets a different sample. With the same device list in both runs, the old follower driving `vcn` and the replica driving `vcn` both give 21.6 mV of sigma at tt, and the nominal baseline moves by less than 0.05 mV when the folding node is moved by 50 mV.
