@@ -9,9 +9,9 @@ xcbias ib xd vdum ref1 vref pg vbn vcn vbpc vdd vss csa_bias
 cw_xd xd vss 3f $ wire estimate, join of the xd pair
 
 * first integrator's input leg, into its virtual ground at vref
-xrin1 pz rin1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrin3 rin2 vref vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+xrin1 pz rin1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrin3 rin2 vref vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 .ends core_break
 
 * supply, reference and the 5 uA bias sinks

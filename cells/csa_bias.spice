@@ -68,7 +68,9 @@ xrb10 vbn9 vbn vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
 * reference divider
-* 4 strings of Rpz + Rin over 4 of Ri, 43.2 over 24.6 kOhm, Thevenin 15.7 kOhm
+* 4 strings of Rpz + Rin over 4 of Ri, 43.2 over 24.5 kOhm, Thevenin 15.7 kOhm
+* Each string repeats the legs of the chain it stands for, Rpz at 0.69 as drawn and the
+* integrator's Rin and Ri at their own width, so the ratio holds over the resistor corners.
 xrd1_1 vdum rd1_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_2 rd1_1 rd1_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_3 rd1_2 rd1_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
@@ -77,10 +79,10 @@ xrd1_5 rd1_4 rd1_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_6 rd1_5 rd1_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_7 rd1_6 rd1_7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd1_8 rd1_7 rd1_8 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd1_9 rd1_8 rd1_9 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd1_10 rd1_9 rd1_10 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd1_11 rd1_10 rd1_11 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd1_h rd1_11 ref1 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd1_9 rd1_8 rd1_9 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd1_10 rd1_9 rd1_10 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd1_11 rd1_10 rd1_11 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd1_h rd1_11 ref1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xrd2_1 vdum rd2_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd2_2 rd2_1 rd2_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd2_3 rd2_2 rd2_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
@@ -89,10 +91,10 @@ xrd2_5 rd2_4 rd2_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd2_6 rd2_5 rd2_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd2_7 rd2_6 rd2_7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd2_8 rd2_7 rd2_8 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd2_9 rd2_8 rd2_9 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd2_10 rd2_9 rd2_10 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd2_11 rd2_10 rd2_11 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd2_h rd2_11 ref1 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd2_9 rd2_8 rd2_9 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd2_10 rd2_9 rd2_10 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd2_11 rd2_10 rd2_11 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd2_h rd2_11 ref1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xrd3_1 vdum rd3_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd3_2 rd3_1 rd3_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd3_3 rd3_2 rd3_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
@@ -101,10 +103,10 @@ xrd3_5 rd3_4 rd3_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd3_6 rd3_5 rd3_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd3_7 rd3_6 rd3_7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd3_8 rd3_7 rd3_8 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd3_9 rd3_8 rd3_9 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd3_10 rd3_9 rd3_10 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd3_11 rd3_10 rd3_11 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd3_h rd3_11 ref1 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd3_9 rd3_8 rd3_9 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd3_10 rd3_9 rd3_10 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd3_11 rd3_10 rd3_11 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd3_h rd3_11 ref1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xrd4_1 vdum rd4_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd4_2 rd4_1 rd4_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd4_3 rd4_2 rd4_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
@@ -113,38 +115,38 @@ xrd4_5 rd4_4 rd4_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd4_6 rd4_5 rd4_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd4_7 rd4_6 rd4_7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
 xrd4_8 rd4_7 rd4_8 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd4_9 rd4_8 rd4_9 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd4_10 rd4_9 rd4_10 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd4_11 rd4_10 rd4_11 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrd4_h rd4_11 ref1 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
-xrv1_1 ref1 rv1_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_2 rv1_1 rv1_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_3 rv1_2 rv1_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_4 rv1_3 rv1_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_5 rv1_4 rv1_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_6 rv1_5 rv1_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv1_h rv1_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
-xrv2_1 ref1 rv2_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_2 rv2_1 rv2_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_3 rv2_2 rv2_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_4 rv2_3 rv2_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_5 rv2_4 rv2_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_6 rv2_5 rv2_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv2_h rv2_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
-xrv3_1 ref1 rv3_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_2 rv3_1 rv3_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_3 rv3_2 rv3_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_4 rv3_3 rv3_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_5 rv3_4 rv3_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_6 rv3_5 rv3_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv3_h rv3_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
-xrv4_1 ref1 rv4_1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_2 rv4_1 rv4_2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_3 rv4_2 rv4_3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_4 rv4_3 rv4_4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_5 rv4_4 rv4_5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_6 rv4_5 rv4_6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrv4_h rv4_6 vref vss sky130_fd_pr__res_high_po w=0.69 l=16.37
+xrd4_9 rd4_8 rd4_9 vss sky130_fd_pr__res_high_po w=0.69 l=15.76
+xrd4_10 rd4_9 rd4_10 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd4_11 rd4_10 rd4_11 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrd4_h rd4_11 ref1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_1 ref1 rv1_1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_2 rv1_1 rv1_2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_3 rv1_2 rv1_3 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_4 rv1_3 rv1_4 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_5 rv1_4 rv1_5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_6 rv1_5 rv1_6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv1_h rv1_6 vref vss sky130_fd_pr__res_high_po w=2.85 l=70.55
+xrv2_1 ref1 rv2_1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv2_2 rv2_1 rv2_2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv2_3 rv2_2 rv2_3 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv2_4 rv2_3 rv2_4 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv2_5 rv2_4 rv2_5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv2_6 rv2_5 rv2_6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv2_h rv2_6 vref vss sky130_fd_pr__res_high_po w=2.85 l=70.55
+xrv3_1 ref1 rv3_1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv3_2 rv3_1 rv3_2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv3_3 rv3_2 rv3_3 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv3_4 rv3_3 rv3_4 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv3_5 rv3_4 rv3_5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv3_6 rv3_5 rv3_6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv3_h rv3_6 vref vss sky130_fd_pr__res_high_po w=2.85 l=70.55
+xrv4_1 ref1 rv4_1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv4_2 rv4_1 rv4_2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv4_3 rv4_2 rv4_3 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv4_4 rv4_3 rv4_4 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv4_5 rv4_4 rv4_5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv4_6 rv4_5 rv4_6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrv4_h rv4_6 vref vss sky130_fd_pr__res_high_po w=2.85 l=70.55
 
 * wire loads, with the routes to the drawn leaf
 cw_nb1 nb1 vss 1f $ wire estimate

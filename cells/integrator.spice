@@ -43,23 +43,25 @@ xcc y z sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 * opposite directions over the corners, so this value balances ss_cold against ff_hot.
 xrz z oa vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* input resistor, three 15 kOhm legs, w 0.69 for 0.25% ratio matching
-xrin1 in rin1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrin3 rin2 vm vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+* input resistor, three 15 kOhm legs
+* Draw the legs 2.85 wide, because the kit's width offset (+-0.011 um with the
+* transistor corner) moves a 0.69 leg by 1.6% and tau with it, and this one by 0.4%.
+xrin1 in rin1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrin3 rin2 vm vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 
-* feedback resistor, six legs and one trim leg of 8.2 kOhm, g = 2.183
-* The trim leg sets g in steps of about 1% (1 kOhm, 2 um of length). All
+* feedback resistor, six legs and one trim leg of 8.2 kOhm, g = 2.182
+* The trim leg sets g in steps of about 1% (1 kOhm, 8.6 um of length). All
 * other legs are the Rin leg, so g tracks over corners and mismatch.
-xri1 vm ri1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xri2 ri1 ri2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xri3 ri2 ri3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xri4 ri3 ri4 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xri5 ri4 ri5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xri6 ri5 ri6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xritrim ri6 o vss sky130_fd_pr__res_high_po w=0.69 l=16.37
-* 3.71 pF, tau = Ri*Ci = 0.364 us with Ri 98.2 kOhm
-xci vm o sky130_fd_pr__cap_mim_m3_1 w=42.91 l=42.91
+xri1 vm ri1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xri2 ri1 ri2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xri3 ri2 ri3 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xri4 ri3 ri4 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xri5 ri4 ri5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xri6 ri5 ri6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xritrim ri6 o vss sky130_fd_pr__res_high_po w=2.85 l=70.55
+* 3.75 pF, tau = Ri*Ci = 0.368 us with Ri 98.2 kOhm, which centres the grid's peaking times in the window
+xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.17 l=43.17
 
 * wire loads
 cw_vm vm vss 10f  $ wire estimate

@@ -30,7 +30,8 @@ P = dict(
     mfd_units=12, msd_units=12, mst=(2.34, 2, 1),
     rleg=200, rf_legs=40, filter_legs=10, cfil=99.85,
     cunit=11.03, cpz_units=46,
-    leg=30.73, half=15.76, trim=16.37, rpz_legs=8, rin_legs=3, ri_legs=6, strings=4,
+    leg=30.73, half=15.76, rpz_legs=8, rin_legs=3, ri_legs=6, strings=4,
+    wide=2.85, wide_leg=130.43, trim=70.55,
     cc=0.5, ccd=2.0, gate_legs=20, cgate=5.0,
 )
 folder = Path(__file__).parent
@@ -50,17 +51,22 @@ def dev(name, d, g, s, b, model, key, note, count=1):
                             for i in range(int(count))]
 
 
-def kohm(length):
-    """res_high_po w=0.69 at tt, from an op run on single legs: 0.471 kOhm/um and 0.525 kOhm of ends."""
-    return 0.471 * length + 0.525
+def kohm(length, width=0.69):
+    """res_high_po at tt: the kit's body on the width less 1 nm and the length plus 0.247 um,
+    and its 345.8 Ohm head, with the sheet (324.5 Ohm) from op runs of single w 0.69 legs
+    (0.471 kOhm/um and 0.525 kOhm of ends)."""
+    weff = width - 0.001
+    return 0.3245 * (length + 0.247) / weff + 0.3458 / (weff + 0.1558)
 
 
-def string(name, start, end, legs, last="half"):
-    """Full legs then one shorter leg in series, with the integrators' leg."""
-    nodes = [start] + [f"{name}_{i}" for i in range(1, legs + 1)] + [end]
-    rows = [f"x{name}_{i + 1} {nodes[i]} {nodes[i + 1]} vss sky130_fd_pr__res_high_po w=0.69 l={P['leg']:g}"
-            for i in range(legs)]
-    rows.append(f"x{name}_h {nodes[legs]} {end} vss sky130_fd_pr__res_high_po w=0.69 l={P[last]:g}")
+def string(name, start, end, segments):
+    """Legs in series, each segment a (count, width, length) of the cells' own legs. The
+    last leg keeps the name h that the drawn Rpz's shorter leg has."""
+    legs = [(width, length) for count, width, length in segments for _ in range(int(count))]
+    nodes = [start] + [f"{name}_{i}" for i in range(1, len(legs))] + [end]
+    labels = [str(i + 1) for i in range(len(legs) - 1)] + ["h"]
+    rows = [f"x{name}_{label} {nodes[i]} {nodes[i + 1]} vss sky130_fd_pr__res_high_po w={width:g} l={length:g}"
+            for i, (label, (width, length)) in enumerate(zip(labels, legs))]
     return rows, nodes[1:-1]
 
 
@@ -113,16 +119,20 @@ add([""])
 
 cpz = P["cpz_units"] * 0.25
 leg, half = kohm(P["leg"]), kohm(P["half"])
+wide = kohm(P["wide_leg"], P["wide"])
 rpz = P["rpz_legs"] * leg + half
-rin = P["rin_legs"] * leg
-ri = P["ri_legs"] * leg + kohm(P["trim"])
+rin = P["rin_legs"] * wide
+ri = P["ri_legs"] * wide + kohm(P["trim"], P["wide"])
+rpz_legs = [(P["rpz_legs"], 0.69, P["leg"]), (1, 0.69, P["half"])]
+rin_legs = [(P["rin_legs"], P["wide"], P["wide_leg"])]
+ri_legs = [(P["ri_legs"], P["wide"], P["wide_leg"]), (1, P["wide"], P["trim"])]
 add(["* pole-zero network", f"* {P['cpz_units']:g} units of Cf, {cpz:g} pF"])
 for i in range(int(P["cpz_units"])):
     core.append(f"xcpz{i+1} out pz sky130_fd_pr__cap_mim_m3_1 w={P['cunit']:g} l={P['cunit']:g}")
 add([f"* {rpz:.1f} kOhm puts Rpz*Cpz on the step decay ({rpz * cpz * 1e-3:.3f} us),"
      f" Cpz*(Rpz||Rin) is {cpz * rpz * rin / (rpz + rin) * 1e-3:.3f} us",
      "* Build Rpz and the divider from the integrators' leg, so the idle ratio holds over the resistor corners."])
-rows, _ = string("rpz", "out", "pz", int(P["rpz_legs"]))
+rows, _ = string("rpz", "out", "pz", rpz_legs)
 add(rows + [""])
 
 add(["* dummy preamplifier"])
@@ -176,14 +186,16 @@ add(["* 20 pF and the sink gates with 2 MOhm, corner near 1.7 kHz",
 count = int(P["strings"])
 r1, r2 = (rpz + rin) / count, ri / count
 add(["* reference divider",
-     f"* {count} strings of Rpz + Rin over {count} of Ri, {r1:.1f} over {r2:.1f} kOhm, Thevenin {r1 * r2 / (r1 + r2):.1f} kOhm"])
+     f"* {count} strings of Rpz + Rin over {count} of Ri, {r1:.1f} over {r2:.1f} kOhm, Thevenin {r1 * r2 / (r1 + r2):.1f} kOhm",
+     "* Each string repeats the legs of the chain it stands for, Rpz at 0.69 as drawn and the",
+     "* integrator's Rin and Ri at their own width, so the ratio holds over the resistor corners."])
 wire_nodes = []
 for k in range(count):
-    rows, inner = string(f"rd{k + 1}", "vdum", "ref1", int(P["rpz_legs"] + P["rin_legs"]))
+    rows, inner = string(f"rd{k + 1}", "vdum", "ref1", rpz_legs + rin_legs)
     bias.extend(rows)
     wire_nodes += inner
 for k in range(count):
-    rows, inner = string(f"rv{k + 1}", "ref1", "vref", int(P["ri_legs"]), last="trim")
+    rows, inner = string(f"rv{k + 1}", "ref1", "vref", ri_legs)
     bias.extend(rows)
     wire_nodes += inner
 add([""])

@@ -1,0 +1,113 @@
+"""Peaking-time spread by term"""
+
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import crossings
+from .waves import WaveError, column, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "crossings.sim.pulse" / "spec" / "pulse"
+SHORT, LONG = "ss_low_cold_1v9", "ff_high_hot_1v7"
+
+# each term as the end point against the point that differs from it in one axis
+TERMS = [
+    ("supply, 1.7 against 1.9 V", "ss_low_cold_1v7", "ff_high_hot_1v9"),
+    ("transistor corner with the leg width, against tt", "tt_low_cold_1v9", "tt_high_hot_1v7"),
+]
+WIDTHS = [(0.35, "Rf"), (0.69, "Rpz, Rz"), (2.85, "Rin, Ri, divider")]
+POLYCD = {"ss": 5.5e-9, "ff": -5.5e-9}
+
+
+class SpreadError(RuntimeError):
+    pass
+
+
+def stretch(short_end, short_other, long_end, long_other):
+    """How far each end lies beyond its neighbour, in %, positive when the term widens the spread."""
+    values = (short_end, short_other, long_end, long_other)
+    if any(not value > 0 for value in values):
+        raise SpreadError(f"peaking times must be positive, got {values}")
+    return 100 * (short_other / short_end - 1), 100 * (long_end / long_other - 1)
+
+
+def width_offset_pct(width, polycd):
+    """Change of a res_high_po body against tt for the kit's width offset at one corner."""
+    if width <= 0:
+        raise SpreadError(f"width {width} um")
+    nominal = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    return 100 * (nominal / (nominal + 2e6 * polycd + 2 * polycd) - 1)
+
+
+def crossover_delay_ns(crossings_mhz):
+    """Sum of 1/(2 pi f) over the integrators' loop crossovers, the delay scale of the opamps."""
+    if not crossings_mhz or any(not value > 0 for value in crossings_mhz):
+        raise SpreadError(f"loop crossovers must be positive, got {crossings_mhz}")
+    return sum(1e3 / (2 * math.pi * value) for value in crossings_mhz)
+
+
+def rise_ns(time, values, low=0.1, high=0.9):
+    """10 to 90% rise time of a step from its first sample to its largest excursion."""
+    time = np.asarray(time, dtype=float)
+    step = np.asarray(values, dtype=float)
+    if time.size < 3 or time.shape != step.shape:
+        raise SpreadError("the step needs equal time and value arrays of three or more samples")
+    step = step - step[0]
+    top = int(np.argmax(np.abs(step)))
+    if step[top] == 0:
+        raise SpreadError("the signal never leaves its first value")
+    rising = step[:top + 1] / step[top]
+    instants = []
+    for level in (low, high):
+        index = int(np.argmax(rising >= level))
+        instants.append(np.interp(level, rising[index - 1:index + 1], time[index - 1:index + 1]))
+    return (instants[1] - instants[0]) * 1e9
+
+
+def simulate(bench, points):
+    command = ["signoff", "sim", "benches/crossings.toml", bench, "--corner", ",".join(points), "-j", "2"]
+    print(f"running {bench} at {len(points)} points", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    figures, _ = crossings.parse(done.stdout)
+    if bench not in figures or any(point not in figures[bench] for point in points):
+        raise SpreadError(f"{bench} printed no figures for every point:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    return figures[bench]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the peaking-time spread by term")
+    parser.parse_args(argv)
+    try:
+        points = [SHORT, LONG] + [name for _, short, long in TERMS for name in (short, long)]
+        pulse = simulate("pulse", points)
+        rise = {point: rise_ns(*(column(read_table(RUNS / point / "pulse.txt"), name) for name in ("time", "v(xdut.csa)")))
+                for point in (SHORT, LONG)}
+        loop = simulate("integrator_loop", [SHORT, LONG])
+    except (SpreadError, WaveError, crossings.CrossingError) as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 1
+
+    peaking = {point: figures["peaking_us"] for point, figures in pulse.items()}
+    short, long = peaking[SHORT], peaking[LONG]
+    print(f"span {short:.4f} us at {SHORT} to {long:.4f} us at {LONG}, ratio {long / short:.4f} against {2.6 / 1.4:.4f}")
+    print(f"margins {100 * (short / 1.4 - 1):.2f} % at the short end, {100 * (1 - long / 2.6):.2f} % at the long end")
+    for name, short_other, long_other in TERMS:
+        at_short, at_long = stretch(short, peaking[short_other], long, peaking[long_other])
+        print(f"{name}: {at_short:+.2f} % at the short end, {at_long:+.2f} % at the long end")
+    for width, legs in WIDTHS:
+        print(f"width offset at w {width:g} ({legs}): {width_offset_pct(width, POLYCD['ss']):+.2f} % of R at ss, "
+              f"{width_offset_pct(width, POLYCD['ff']):+.2f} % at ff")
+    delays = {point: crossover_delay_ns([loop[point][f"unity_gain_int{k}_mhz"] for k in range(1, 5)]) for point in (SHORT, LONG)}
+    print(f"integrator crossover delay: {delays[SHORT]:.1f} ns at the short end, {delays[LONG]:.1f} ns at the long end, "
+          f"ratio {delays[LONG] / delays[SHORT]:.3f}")
+    print(f"CSA 10-90 % rise: {rise[SHORT]:.1f} ns at the short end, {rise[LONG]:.1f} ns at the long end")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
