@@ -9,8 +9,9 @@ xmp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=1.74 as=1.74 pd=
 xmp1 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one finger of xmp0, 1 uA for the cascode bias
 xmpc vcas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit finger 4/2 at 1.1 uA, copied by xm5 and xm7
-xmn nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit finger 8/4 at 1.1 uA, copied by xm5 and xm7
+* L 4 halves the tail's and the sink's pull by the supply, which moves the opamps' delay.
+xmn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The cascode gate sits one standard-VT VGS above the tail, so the cascodes follow the
 * input common mode from 0.85 to 1.15 V. Its 1 uA returns through the tail source.
 * narrow and long, VGS 0.25 V above the lvt cascode, leaves 0.14 V on the pair
@@ -18,7 +19,7 @@ xmc vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.14
 
 * input pair with cascodes
 * 28 unit fingers, 34 uA, VDSAT 0.08 V for headroom at ss_cold
-xm5 tail nb vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
+xm5 tail nb vss vss sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 * W*L 240 um^2 for offset and 1/f noise, gm/ID 17 at 16.4 uA
 xm1 d1 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * matched to xm1
@@ -36,7 +37,7 @@ xm4 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=23.2 as=26.1 pd=1
 * finger density of xm4 at 18 uA, gm 0.22 mS
 xm6 oa y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
 * 14 unit fingers, 18 uA, for the negative swing into the next Rin and its own Ri
-xm7 oa nb vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xm7 oa nb vss vss sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 * Miller cap, 6.1 pF, sized with xrz for phase margin at ss_cold and ff_hot
 xcc y z sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 * about 9.9 kOhm. The zero sits at 1/(Cc (Rz - 1/gm6)), and Rz and 1/gm6 move in
@@ -60,8 +61,8 @@ xri4 ri3 ri4 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xri5 ri4 ri5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xri6 ri5 ri6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xritrim ri6 o vss sky130_fd_pr__res_high_po w=2.85 l=70.55
-* 3.75 pF, tau = Ri*Ci = 0.368 us with Ri 98.2 kOhm, which centres the grid's peaking times in the window
-xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.17 l=43.17
+* 3.76 pF, tau = Ri*Ci = 0.370 us with Ri 98.2 kOhm, which centres the grid's peaking times in the window
+xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.23 l=43.23
 
 * wire loads
 cw_vm vm vss 10f  $ wire estimate

@@ -29,6 +29,13 @@ then peaked at 1.416 and 2.596 us, so Ci was made smaller again, to a tau of
 1.93 us and 19.84 mV/fC at tt, and 17.60 to 22.43 mV/fC over the seven
 corners of the sign-off.
 
+Over the whole grid that balance still left ss_low_cold_1v9 at 1.3998 us. Rin
+and Ri are therefore drawn 2.85 um wide, where the kit's width offset moves them
+by 0.4% instead of 1.6%, and the integrator's NMOS mirror is L 4 um, so that the
+opamps' delay moves less with the supply. Ci of 3.76 pF (tau 0.370 us) then
+centres the grid's range at 1.4172 to 2.5685 us, with 19.82 mV/fC at tt (note
+``channel-peaking-spread``).
+
 Shaper impedance
 ----------------
 
@@ -44,13 +51,13 @@ impedance was scaled by 0.6 instead (note ``channel-noise-ss-hot``).
      - now
    * - Rin
      - 75 kOhm
-     - 45 kOhm, three 15 kOhm legs (w 0.69 um)
+     - 45 kOhm, three 15 kOhm legs (w 2.85 um)
    * - Ri
      - about 160 kOhm
-     - 98.2 kOhm, six legs and a trim leg
+     - 98.2 kOhm, six legs and a trim leg (w 2.85 um)
    * - Ci
      - about 2.9 pF
-     - 3.71 pF
+     - 3.76 pF
    * - Rpz
      - about 170 kOhm
      - 127.9 kOhm, eight legs and a half leg
@@ -67,10 +74,11 @@ impedance was scaled by 0.6 instead (note ``channel-noise-ss-hot``).
 Reference divider
 -----------------
 
-Rpz and the divider are built from the integrators' 15 kOhm leg (res_high_po,
-w 0.69 um), no longer from Rf's w 0.35 um leg. The divider is four strings of
-Rpz + Rin from ``vdum`` to ``ref1`` and four strings of Ri from ``ref1`` to
-``vref``, 43.2 over 24.5 kOhm, with a Thevenin resistance of 15.6 kOhm and
+Rpz is built from a 15 kOhm leg (res_high_po, w 0.69 um), no longer from Rf's
+w 0.35 um leg. The divider is four strings of Rpz + Rin from ``vdum`` to
+``ref1`` and four strings of Ri from ``ref1`` to ``vref``, each part drawn with
+the legs of the element it stands for (Rpz at w 0.69 um, Rin and Ri at
+w 2.85 um), 43.2 over 24.5 kOhm, with a Thevenin resistance of 15.6 kOhm and
 about 5 uA. Its ratio is the chain's by construction, so it holds over the
 resistor corners (note ``channel-baseline-corners``).
 

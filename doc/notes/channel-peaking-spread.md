@@ -4,43 +4,51 @@ Over the 100-point grid the channel peaked from 1.3998 us at ss_low_cold_1v9 (ss
 
 ## Terms
 
-`build/venv/bin/python -m nephos.spread` runs the pulse testbench at both ends and at the points beside them, and the integrator loop testbench at both ends, all on the extracted core. It prints each term as the distance of an end from its neighbour in %, positive where the term widens the spread. The width offsets come from the kit's res_high_po model (the width moves by +0.011 um at ss and -0.011 um at ff).
+`build/venv/bin/python -m nephos.spread` runs the pulse testbench at both ends and at the points beside them, and the integrator loop testbench at both ends, all on the extracted core. It prints each term as the distance of an end from its neighbour in %, positive where the term widens the spread. The width offsets come from the kit's res_high_po model, in which the width moves by +0.011 um at ss and -0.011 um at ff.
 
-| term | before, short end | before, long end | after, short end | after, long end |
-|---|---|---|---|---|
-| supply, 1.7 against 1.9 V | +0.76 % | +0.69 % | +0.75 % | +0.70 % |
-| transistor corner with the leg width, ss or ff against tt | +1.89 % | +2.02 % | +1.00 % | +1.12 % |
-| width offset, w 0.35 (Rf) | -3.26 % of R | +3.49 % of R | unchanged | unchanged |
-| width offset, w 0.69 (Rpz, and Rin, Ri and divider before) | -1.57 % of R | +1.62 % of R | Rpz only | Rpz only |
-| width offset, w 2.85 (Rin, Ri and divider after) | | | -0.38 % of R | +0.39 % of R |
-| integrator crossover delay, sum of 1/(2 pi f) | 105.6 ns | 175.7 ns | 110.4 ns | 186.6 ns |
-| CSA 10 to 90 % rise | 16.8 ns | 26.6 ns | 16.8 ns | 26.6 ns |
-| span | 1.3998 us | 2.5850 us | 1.4159 us | 2.5715 us |
+| term | before | attempt 1 | attempt 2 |
+|---|---|---|---|
+| supply, 1.7 against 1.9 V, short and long end | +0.76, +0.69 % | +0.75, +0.70 % | +0.68, +0.64 % |
+| transistor corner with the leg width, ss or ff against tt | +1.89, +2.02 % | +1.00, +1.12 % | +0.84, +0.99 % |
+| integrator crossover delay, sum of 1/(2 pi f) | 105.6, 175.7 ns | 110.4, 186.6 ns | 110.6, 182.1 ns |
+| CSA 10 to 90 % rise | 16.8, 26.6 ns | 16.8, 26.6 ns | 16.8, 26.6 ns |
+| span | 1.3998 to 2.5850 us | 1.4159 to 2.5715 us | 1.4172 to 2.5685 us |
+| ratio | 1.8467 | 1.8162 | 1.8124 |
+| margin, short and long end | -0.01, 0.58 % | 1.14, 1.10 % | 1.23, 1.21 % |
 
-Most of the supply term is the integrators' gain-bandwidth. Their loop crossovers at ss_low_cold rise by 4 to 6% from 1.7 to 1.9 V (`signoff sim benches/crossings.toml integrator_loop --corner ss_low_cold_1v7,ss_low_cold_1v9 -j 2`).
+| legs | width | width offset at ss, ff |
+|---|---|---|
+| Rf | 0.35 um | -3.26, +3.49 % of R |
+| Rpz (drawn), Rz, and before attempt 1 Rin, Ri and the divider | 0.69 um | -1.57, +1.62 % of R |
+| Rin, Ri and the divider's Rin and Ri parts, from attempt 1 | 2.85 um | -0.38, +0.39 % of R |
 
 ## The integrator opamps
 
-The opamps delay the peak far more than their crossover suggests. With the Miller capacitor cut from 6.1 to 4.0 pF for one trial, the crossovers rose by about 33% and the peaking time fell by 80 ns at ss_low_cold_1v9 and by 144 ns at ff_high_hot_1v7, about three times the change in the sum of 1/(2 pi f). The delay is therefore near a fifth of the peaking time at both ends. It is longer at the long end by only 1.66 times, against 1.85 for the span, so it narrows the spread. The faster opamps widened the ratio from 1.8467 to 1.8498 and raised the gain by 3.5%, so faster integrators at the same power do not help this row, and the Miller capacitor was left at 6.1 pF.
+The opamps delay the peak far more than their loop crossover suggests. With the Miller capacitor cut from 6.1 to 4.0 pF for one trial (`signoff sim benches/crossings.toml pulse` and `integrator_loop` at ss_low_cold_1v9 and ff_high_hot_1v7, with cells/integrator.spice edited and then restored), the crossovers rose by about 33%. The peaking time fell by 80 ns at ss_low_cold_1v9 and by 144 ns at ff_high_hot_1v7, about three times the change in the sum of 1/(2 pi f). The delay is therefore near a fifth of the peaking time at both ends. It is longer at the long end by only about 1.66 times, against 1.85 for the span, so it narrows the spread. The faster opamps widened the ratio from 1.8467 to 1.8498 and raised the gain by 3.5%. Faster integrators at the same power therefore do not help this row, and the Miller capacitor stays at 6.1 pF.
+
+What does help is an opamp delay that moves less with the supply and the transistor corner. From 1.7 to 1.9 V at ss_low_cold the integrator's tail current rose by 3.4% and its input gm by 2.9%, against 1.5% for the bias input (an operating point of integrator 2 from a scratch deck). The tail's share came from the channel-length modulation of its L 2 um mirror, whose VDS follows `vref`.
 
 ## Attempts
 
-1. Rin, Ri and the trim leg of the integrator are drawn 2.85 um wide (three and six legs of 130.43 um, trim 70.55 um), and the reference divider's strings use the same legs behind their Rpz part, which stays at 0.69 um as drawn in the core. The first integrator's input leg in the core's loop testbench is the same. The width term fell from about 1.6% to 0.4% of R, and the span went to 1.4059 to 2.5534 us (ratio 1.8162) with g and Ci as before. The gain then rose by 0.9% at tt. The trim leg and Ci (3.75 pF, tau 0.368 us) were then set to recentre the range and hold the gain. The result is 1.4159 to 2.5715 us, with 1.14% of margin at the short end and 1.10% at the long end, and 19.82 mV/fC at tt.
+1. Rin, Ri and the trim leg of the integrator are drawn 2.85 um wide (three and six legs of 130.43 um, trim 70.55 um). The reference divider's strings use the same legs behind their Rpz part, which stays at 0.69 um as drawn in the core, so the divider ratio tracks the chain over the resistor corners. The first integrator's input leg in the core's loop testbench is the same. With g and Ci as before the span was 1.4059 to 2.5534 us (ratio 1.8162), and the gain rose by 0.9% at tt. The trim leg and Ci (3.75 pF) were then set to hold the gain and recentre the range: 1.4159 to 2.5715 us and 19.82 mV/fC at tt.
+2. The integrator's NMOS mirror (reference, tail and output sink) went from L 2 to L 4 um at twice the width, so that currents and VDSAT stay as they were. The supply term fell to 0.68 and 0.64%, the transistor term to 0.84 and 0.99%, and the ratio to 1.8124. Ci was set to 3.76 pF (tau 0.370 us), which gives 1.4172 to 2.5685 us and 19.82 mV/fC at tt. The planted fault on the output sink keeps a quarter of the new width.
 
-Note that g moves the channel gain four times, once per integrator, so about 1% of channel gain needs about 9 um of trim leg at w 2.85.
+Note that g moves the channel gain four times, once per integrator, so 1% of channel gain needs about 9 um of trim leg at w 2.85.
 
-## Checks of attempt 1
+## Checks of attempt 2
 
 | check | command | result |
 |---|---|---|
-| grid extremes (every ss_low and ff_high point, sf and fs at both ends, ff_low_cold_1v9, ss_high_hot_1v7, ff_rlow_chigh_hot_1v7, tt_low_cold_1v9, tt_high_hot_1v7) | `build/venv/bin/python -m nephos.crossings --points ... -j 2` | peaking 1.4159 us (ss_low_cold_1v9) to 2.5715 us (ff_high_hot_1v7), gain 17.48 to 22.41 mV/fC, swing at most 448.1 mV, integrator margin at least 74.7 deg |
-| noise, ss_high_hot_1v7 | same run | 389.21 e- (388.74 before) |
-| noise, ff_rlow_chigh_hot_1v7 | same run | 404.93 e- (405.85 before), over the limit before and after |
-| noise, fs_high_hot_1v7 | same run | 407.85 e- (408.12 before), over the limit before and after |
-| linearity, tt | `signoff sim signoff/nephos.toml linearity --corner tt` | 0.055 % FS |
-| linearity, ff_low_cold_1v9 | `signoff sim benches/crossings.toml linearity --corner ff_low_cold_1v9` | 0.017 % FS |
+| grid extremes (every ss_low and ff_high point, sf and fs at both ends, ff_low_cold_1v9, ss_high_hot_1v7, ff_rlow_chigh_hot_1v7, tt_low_cold_1v9, tt_high_hot_1v7) | `build/venv/bin/python -m nephos.crossings --points ... -j 2` | peaking 1.4172 us (ss_low_cold_1v9) to 2.5685 us (ff_high_hot_1v7), gain 17.45 to 22.42 mV/fC, swing at most 448.4 mV, integrator margin at least 73.7 deg |
+| noise, ss_high_hot_1v7 | same run | 389.04 e- (388.74 before) |
+| noise, ff_rlow_chigh_hot_1v7 | same run | 404.49 e- (405.85 before), over the limit before and after |
+| noise, fs_high_hot_1v7 | same run | 407.63 e- (408.12 before), over the limit before and after |
+| linearity, tt | `signoff sim signoff/nephos.toml linearity --corner tt` | 0.054 % FS |
+| linearity, ff_low_cold_1v9 | `signoff sim benches/crossings.toml linearity --corner ff_low_cold_1v9` | 0.015 % FS |
 | baseline with mismatch, tt | `signoff sim signoff/nephos.toml baseline --corner tt -j 2` | 51.9 mV (53.6 before) |
-| power, tt | `signoff sim signoff/nephos.toml power --corner tt` | 1.219 mW |
-| core loop | `signoff sim signoff/csa_pz.toml core_loop --corner tt,ss_hot -j 2` | 68.9 and 65.5 deg |
+| power, tt | `signoff sim signoff/nephos.toml power --corner tt` | 1.220 mW (1.219 before) |
+| core loop | `signoff sim signoff/csa_pz.toml core_loop --corner tt,ss_hot -j 2` | 68.9 and 65.5 deg (attempt 1) |
+| model, tt | `signoff sim signoff/nephos.toml model --corner tt` | peak error 0.13 %, 64-charge nonlinearity 0.024 % FS |
+| planted fault on the output sink, tt | the fault's patch applied, then the same model run | 64-charge nonlinearity 15.9 % FS, row missed |
 
-The two noise points over 400 e- are the folding-sink bias fault at fast hot 1.7 V, which the replica cascode bias is to remove. The wider legs change neither resistor value, so the shaper's thermal noise is unchanged, and the 0.5 e- at ss_high_hot_1v7 comes from the slightly longer tau.
+The two noise points over 400 e- are the folding-sink bias fault at fast hot 1.7 V, which the replica cascode bias is to remove. The wider legs keep every resistor value, so the shaper's thermal noise is unchanged, and the 0.3 e- at ss_high_hot_1v7 comes from the slightly longer tau.
