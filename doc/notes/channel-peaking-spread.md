@@ -49,6 +49,9 @@ Note that g moves the channel gain four times, once per integrator, so 1% of cha
 | power, tt | `signoff sim signoff/nephos.toml power --corner tt` | 1.220 mW (1.219 before) |
 | core loop | `signoff sim signoff/csa_pz.toml core_loop --corner tt,ss_hot -j 2` | 68.9 and 65.5 deg (attempt 1) |
 | model, tt | `signoff sim signoff/nephos.toml model --corner tt` | peak error 0.13 %, 64-charge nonlinearity 0.024 % FS |
+| the sign-off's seven corners | `signoff sim signoff/nephos.toml pulse` (then `noise`, `integrator_loop`) `--corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_rclow_cold,ff_rchigh_hot_1v7 -j 2` | peaking 1.4268 (ss_rclow_cold) to 2.5685 us, gain 17.60 to 22.42 mV/fC, noise at most 389.04 e- (ss_hot), integrator margin at least 75.1 deg |
 | planted fault on the output sink, tt | the fault's patch applied, then the same model run | 64-charge nonlinearity 15.9 % FS, row missed |
 
 The two noise points over 400 e- are the folding-sink bias fault at fast hot 1.7 V, which the replica cascode bias is to remove. The wider legs keep every resistor value, so the shaper's thermal noise is unchanged, and the 0.3 e- at ss_high_hot_1v7 comes from the slightly longer tau.
+
+The short end, ss_low_cold_1v9, is not one of the sign-off's corners (its project corner ss_rclow_cold is at 1.7 V and peaks at 1.4268 us), so CI does not see the 1.23% margin there.
