@@ -17,12 +17,14 @@ xmn_degen pbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=9.28 as
 * degeneration resistor
 * Three legs of about 4.6 kOhm set the outputs, not the core, to 5 uA at tt.
 * Trim the leg length and never the width. A leg 1% longer lowers the current by about 1.4%.
-* leg 1 of 3, W 1 for matching
-xr_leg1 nsrc leg1 vss sky130_fd_pr__res_high_po w=1 l=12.93
+* leg 1 of 3
+* W 2.85, because the kit's width offset follows the transistor corner and moves a
+* W 1 leg by 1.1%, which reaches the integrators' delay through their bias current.
+xr_leg1 nsrc leg1 vss sky130_fd_pr__res_high_po w=2.85 l=38.96
 * leg 2 of 3
-xr_leg2 leg1 leg2 vss sky130_fd_pr__res_high_po w=1 l=12.93
+xr_leg2 leg1 leg2 vss sky130_fd_pr__res_high_po w=2.85 l=38.96
 * leg 3 of 3
-xr_leg3 leg2 vss vss sky130_fd_pr__res_high_po w=1 l=12.93
+xr_leg3 leg2 vss vss sky130_fd_pr__res_high_po w=2.85 l=38.96
 
 * start-up
 * The pull-up gate is tied to nbias to cut the sense branch to tens of nA once the core runs.

@@ -31,10 +31,11 @@ corners of the sign-off.
 
 Over the whole grid that balance still left ss_low_cold_1v9 at 1.3998 us. Rin
 and Ri are therefore drawn 2.85 um wide, where the kit's width offset moves them
-by 0.4% instead of 1.6%, and the integrator's NMOS mirror is L 4 um, so that the
-opamps' delay moves less with the supply. Ci of 3.76 pF (tau 0.370 us) then
-centres the grid's range at 1.4172 to 2.5685 us, with 19.82 mV/fC at tt (note
-``channel-peaking-spread``).
+by 0.4% instead of 1.6%. The integrator's NMOS mirror is L 4 um, so that the
+opamps' delay moves less with the supply, and the bias block's resistor is
+w 2.85 um, so that the bias currents move less with the transistor corner. Ci
+of 3.76 pF (tau 0.370 us) then centres the grid's range at 1.4188 to 2.5660 us,
+with 19.82 mV/fC at tt (note ``channel-peaking-spread``).
 
 Shaper impedance
 ----------------

@@ -20,7 +20,7 @@ TERMS = [
     ("supply, 1.7 against 1.9 V", "ss_low_cold_1v7", "ff_high_hot_1v9"),
     ("transistor corner with the leg width, against tt", "tt_low_cold_1v9", "tt_high_hot_1v7"),
 ]
-WIDTHS = [(0.35, "Rf"), (0.69, "Rpz, Rz"), (2.85, "Rin, Ri, divider")]
+WIDTHS = [(0.35, "Rf"), (0.69, "Rpz, Rz"), (2.85, "Rin, Ri, divider, bias resistor")]
 POLYCD = {"ss": 5.5e-9, "ff": -5.5e-9}
 
 
