@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
+.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings spread model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -91,6 +91,10 @@ signoff: venv layout
 # every testbench at the crossings, into doc/crossings.rst (VIEW=schematic or extracted)
 crossings: venv
 	$(PYTHON) -m nephos.crossings $(if $(filter schematic,$(VIEW)),--schematic)
+
+# peaking-time spread by term, at the ends of the grid and the points beside them
+spread: venv layout
+	$(PYTHON) -m nephos.spread
 
 # datasheet plots from the last sign-off run, into doc
 plots: venv

@@ -4,7 +4,7 @@ Over the 100-point grid the channel peaked from 1.3998 us at ss_low_cold_1v9 (ss
 
 ## Terms
 
-`build/venv/bin/python -m nephos.spread` runs the pulse testbench at both ends and at the points beside them, and the integrator loop testbench at both ends, all on the extracted core. It prints each term as the distance of an end from its neighbour in %, positive where the term widens the spread. The width offsets come from the kit's res_high_po model, in which the width moves by +0.011 um at ss and -0.011 um at ff.
+`make spread` (`build/venv/bin/python -m nephos.spread`) runs the pulse testbench at both ends and at the points beside them, and the integrator loop testbench at both ends, all on the extracted core. It prints each term as the distance of an end from its neighbour in %, positive where the term widens the spread. The width offsets come from the kit's res_high_po model, in which the width moves by +0.011 um at ss and -0.011 um at ff.
 
 | term | before | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
@@ -52,9 +52,10 @@ The figures are those of attempt 3, with attempt 2 in parentheses where it was r
 | baseline with mismatch, tt | `signoff sim signoff/nephos.toml baseline --corner tt -j 2` | 51.9 mV (51.9, and 53.6 before) |
 | power, tt | `signoff sim signoff/nephos.toml power --corner tt` | 1.220 mW (1.220, and 1.219 before) |
 | core loop | `signoff sim signoff/csa_pz.toml core_loop --corner tt,ss_hot -j 2` | 68.9 and 65.5 deg (attempt 1) |
-| model, tt | `signoff sim signoff/nephos.toml model --corner tt` | attempt 2 only: peak error 0.13 %, 64-charge nonlinearity 0.024 % FS |
+| model, tt | `signoff sim signoff/nephos.toml model --corner tt` | peak error 0.13 % (0.13), 64-charge nonlinearity 0.024 % FS (0.024) |
 | the sign-off's seven corners | `signoff sim signoff/nephos.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_rclow_cold,ff_rchigh_hot_1v7 -j 2` for pulse, noise, integrator_loop, csa_loop, dummy_loop and startup | peaking 1.4284 (ss_rclow_cold) to 2.5660 us, gain 17.60 to 22.44 mV/fC, noise at most 389.44 e- (ss_hot), integrator margin at least 75.1 deg, CSA 63.7 deg, dummy 50.8 deg, bias at least 3.81 uA, settling at most 273 us; the CSA open-loop gain row stays open at 74.4 dB (ss_rclow_cold) |
 | planted fault on the output sink, tt | the fault's patch applied, then the same model run | attempt 2 only: 64-charge nonlinearity 15.9 % FS, row missed |
+| planted start-up fault, tt and ss_cold | the fault's patch applied, then `signoff sim signoff/nephos.toml startup --corner tt,ss_cold -j 2` | bias 1.5e-6 and 2.2e-8 uA, row missed |
 
 The two noise points over 400 e- are the folding-sink bias fault at fast hot 1.7 V, which the replica cascode bias is to remove. The wider legs keep every resistor value, so the shaper's thermal noise is unchanged, and the 0.3 e- at ss_high_hot_1v7 comes from the slightly longer tau.
 
