@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings crossings-config model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
+.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings crossings-config spread model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -100,6 +100,10 @@ crossings: venv layout
 # grid configuration only, benches/crossings.toml
 crossings-config: venv
 	$(PYTHON) -m nephos.crossings --config-only
+
+# peaking-time spread by term, at the ends of the grid and the points beside them
+spread: venv layout
+	$(PYTHON) -m nephos.spread
 
 # datasheet plots from the last sign-off run, into doc
 plots: venv

@@ -18,9 +18,9 @@ xmpl3 ib_i3 ib_i3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=1.74 as=1
 xmpl4 ib_i4 ib_i4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * first integrator's input leg, into its virtual ground at vref
-xrin1 pz rin1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-xrin3 rin2 vref vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+xrin1 pz rin1 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
+xrin3 rin2 vref vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 .ends core_break
 
 * supply and reference
