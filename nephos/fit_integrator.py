@@ -1,5 +1,6 @@
 """Integrator model fit"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -17,10 +18,24 @@ WIRE = 15e-15
 AC_NAMES = ("rin", "crin", "ri", "ci", "cm", "gm1", "r1", "c1", "cc", "rz", "gm2", "ro")
 BEND_ORDERS = (2, 3, 4, 5, 6)
 
+CELL = Path(__file__).resolve().parent.parent / "cells" / "integrator.spice"
+EDGE_GROWTH = 0.15
+
+
+def drawn_ratio(text, first="xcc", second="xci"):
+    """Area ratio of two square MIM capacitors of a netlist, each side grown by the MIM edge."""
+    sides = {}
+    for name in (first, second):
+        match = re.search(rf"(?m)^{name} .*sky130_fd_pr__cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", text)
+        if not match:
+            raise FitError(f"no MIM capacitor {name} in the integrator netlist")
+        sides[name] = [float(value) + EDGE_GROWTH for value in match.groups()]
+    return sides[first][0] * sides[first][1] / (sides[second][0] * sides[second][1])
+
+
 # The Miller capacitor is held at its drawn size against Ci, both MIM on the same die,
 # because the AC run alone leaves the split between the stages open and the split
-# sets the slewing at the sink limit. 55 um and 42.91 um squares with 0.15 um of edge.
-MILLER_OVER_CI = (55.15 / 43.06) ** 2
+# sets the slewing at the sink limit.
 FREE_NAMES = tuple(name for name in AC_NAMES if name != "cc")
 
 # starting splits: Miller capacitances, when it is free, and second-stage transconductances
@@ -156,7 +171,7 @@ def fit_ac(frequency, gain, admittance, summing, impedance):
         def parameters_of(logs):
             parameters = dict(zip(names, np.exp(logs)))
             if tied:
-                parameters["cc"] = MILLER_OVER_CI * parameters["ci"]
+                parameters["cc"] = drawn_ratio(CELL.read_text()) * parameters["ci"]
             return parameters
 
         def residual(logs):
@@ -166,7 +181,7 @@ def fit_ac(frequency, gain, admittance, summing, impedance):
         # The second stage's share of the gain has local minima, so the fit starts from a
         # few splits and keeps the best.
         result = None
-        for cc in [MILLER_OVER_CI * ci] if tied else STARTS_CC:
+        for cc in [drawn_ratio(CELL.read_text()) * ci] if tied else STARTS_CC:
             for gm2 in STARTS_GM2:
                 gm1 = 2 * np.pi * bandwidth * cc
                 start = {"rin": rin, "crin": 50e-15, "ri": ri, "ci": ci, "cm": 0.5e-12, "gm1": gm1,

@@ -7,7 +7,7 @@ from nephos import fit_integrator
 from nephos.fit_integrator import FitError
 
 KNOWN = {"rin": 45e3, "crin": 20e-15, "ri": 98.2e3, "ci": 3.7e-12, "cm": 0.7e-12,
-         "gm1": 0.24e-3, "r1": 1.5e6, "c1": 2.8e-12, "cc": fit_integrator.MILLER_OVER_CI * 3.7e-12,
+         "gm1": 0.24e-3, "r1": 1.5e6, "c1": 2.8e-12, "cc": fit_integrator.drawn_ratio(fit_integrator.CELL.read_text()) * 3.7e-12,
          "rz": 8.2e3, "gm2": 0.3e-3, "ro": 350e3}
 FREQUENCY = 10 ** np.arange(1, 9.01, 0.05)
 # the feedback resistor and the next stage's input resistor, both to virtual grounds
@@ -63,7 +63,7 @@ def test_ac_fit_frees_the_miller_capacitor_for_a_weak_output_stage(capsys):
 def test_ac_fit_holds_the_drawn_miller_capacitor(capsys):
     fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(KNOWN, FREQUENCY))
     assert "drawn Miller" in capsys.readouterr().err
-    assert fitted["cc"] / fitted["ci"] == pytest.approx(fit_integrator.MILLER_OVER_CI, rel=1e-9)
+    assert fitted["cc"] / fitted["ci"] == pytest.approx(fit_integrator.drawn_ratio(fit_integrator.CELL.read_text()), rel=1e-9)
 
 
 def test_ac_fit_refuses_a_non_inverting_stage():
@@ -145,3 +145,14 @@ def test_fit_refuses_a_table_without_its_columns(tmp_path):
 def test_simulate_refuses_a_folder_without_models(tmp_path):
     with pytest.raises(FitError, match="header.spice"):
         fit_integrator.simulate(tmp_path)
+
+
+def test_drawn_ratio_reads_the_squares_with_their_edge():
+    text = "xcc y z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\nxci vm o sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n"
+    assert fit_integrator.drawn_ratio(text) == pytest.approx((20.15 / 10.0) ** 2)
+    assert fit_integrator.drawn_ratio(text, "xci", "xcc") == pytest.approx((10.0 / 20.15) ** 2)
+
+
+def test_drawn_ratio_fails_without_the_capacitor():
+    with pytest.raises(fit_integrator.FitError, match="xci"):
+        fit_integrator.drawn_ratio("xcc y z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n")
