@@ -125,7 +125,16 @@ schematic leaf csa_bias holds the bias network and the reference divider with
 their wire loads, and csa_pz joins the two, closing the ``x`` and ``xd`` port
 pairs with 5 fF and 3 fF of estimated wire.
 
-The layout is 395 by 278 um (0.11 mm2), larger than the plan's 0.06 mm2. The
+The input row (ten input units with the dummy's unit at the centre) sits in an
+n-well of its own, with an n+ ring on ``vdd`` inside it and a p+ ring on ``vss``
+around it. The loads, load cascodes, follower sources and the dummy's sources
+share a second n-well, whose two halves are joined over the top of the p+ ring,
+and each follower keeps its own well. Both sinks' drain contacts sit at the
+middle of their fingers (note ``csa_core-guard-ring-out-track``). The device
+sizes of the drawn leaf are kept in cells/csa_core.toml, which the netlist
+generator and the layout both read.
+
+The layout is 395 by 279 um (0.11 mm2), larger than the plan's 0.06 mm2. The
 sink row is one row of 24 fingers of 16 um length and sets the width at
 391 um. The MIM array is 114 um square rather than 107 um, because plates of
 different nets must stay 1.2 um apart and the tab of Cf must keep 1.34 um
@@ -157,6 +166,15 @@ from the next top plate. The extracted wiring stays inside the plan's budget
 To stay inside these, the folding nodes' drains are contacted over 2 um
 only (note ``csa_core-fold-wiring``), and each MIM unit reaches its top plate
 through four small met4 pads (note ``csa_core-mim-top-metal``).
+
+Stability testbenches
+---------------------
+
+The drawn core's own loop testbench (core_loop) takes its bias from the bias
+cell, with the integrators' bias diodes on the cell's other outputs, so the
+core sees the real bias current at every corner (note ``core_loop-ideal-bias``).
+The CSA loop testbench also runs the loop with detectors of 2 to 8 pF and
+prints the smallest detector that keeps 45 degrees (``cdet_min_pf``).
 
 Integrator currents
 -------------------

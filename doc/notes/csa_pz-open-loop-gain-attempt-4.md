@@ -1,6 +1,6 @@
 # Open-loop gain, attempt 4: cascode gate from a sink replica
 
-The row csa_open_loop_gain (80 dB at every corner) was missed after the three attempts of the note `csa_pz-ss-cold-gain`. This attempt changed only the bias leaf csa_bias. The cascode gate `vcn` now comes from a replica of the folding sink, so the sinks keep VDSAT plus 60 to 87 mV at every grid point and the rest of `x` goes to the cascodes (note `csa_pz-cascode-bias-corners`). The drawn core is unchanged.
+The row csa_open_loop_gain (80 dB at every corner) was missed after the attempts of the notes `csa_pz-ss-cold-gain`, `csa_pz-open-loop-gain-attempt-2` and `csa_pz-open-loop-gain-attempt-3`. This attempt changed only the bias leaf csa_bias. The cascode gate `vcn` now comes from a replica of the folding sink, so the sinks keep VDSAT plus 60 to 87 mV at every grid point and the rest of `x` goes to the cascodes (note `csa_pz-cascode-bias-corners`). The drawn core is unchanged.
 
 ## Result
 

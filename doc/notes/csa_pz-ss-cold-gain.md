@@ -6,10 +6,6 @@ The cascode is now L 2 um and the sink L 4 um (7.2 um per unit, gm 0.32 of the i
 
 ## Later attempts
 
-The row csa_open_loop_gain (80 dB) is still missed, so each attempt is kept here with the csa_loop figure it gave.
+The row csa_open_loop_gain (80 dB) is still missed. The second and third attempts have a record each (notes `csa_pz-open-loop-gain-attempt-2` and `csa_pz-open-loop-gain-attempt-3`), as has the fourth (`csa_pz-open-loop-gain-attempt-4`), and the row's `out_of_reach` list names those three.
 
-1. Cascode at L 2 um and sink at L 4 um, as above: 75.8 dB at ss_cold.
-2. Sink units grown to 28.8/16 um for noise, with the cascode-gate follower resized so that `fold` sits 0.17 V under `x` at ss_cold: 78.5 dB at ss_cold, 79.1 dB at ss_hot, 83.7 dB at tt.
-3. Longer cascodes (8/4, 4/6, 4/8 and 2/8 um, from an operating point with the per-unit gm and gds): 76.6 to 77.2 dB at ss_cold with 4/6 and 4/8, and 64 to 76 dB at ss_hot and ff_hot. A longer or narrower cascode needs more VGS, which pushes the sink toward triode at the hot corners, where its VDSAT reaches 0.39 to 0.46 V.
-
-The output resistance at `x` is set by the NMOS side at every corner, and within that by the input device's own gds (L 0.5 um), which the cascode's gm*ro must multiply. At ss_cold the cascode has 0.16 V, and at the hot corners the sink has 0.41 to 0.45 V for 0.39 to 0.46 V of VDSAT. The same 0.6 V cannot serve both, so the row stays open with 78.5 dB at ss_cold. At that gain the charge deficit is about 0.6% of the signal (12.5 pF at the input over A0 times Cf), and the pulse bench at ss_cold includes it.
+The output resistance at `x` is set by the NMOS side at every corner, and within that by the input device's own gds (L 0.5 um), which the cascode's gm*ro must multiply. At ss_cold the cascode has 0.16 V, and at the hot corners the sink has 0.41 to 0.45 V for 0.39 to 0.46 V of VDSAT. The same 0.6 V cannot serve both, so the row stays open. At 78.5 dB the charge deficit is about 0.6% of the signal (12.5 pF at the input over A0 times Cf), and the pulse bench at ss_cold includes it.
