@@ -3,9 +3,13 @@
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_rclow_cold", "ff_rchigh_hot_1v7"]
+from .crossings import margin
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # row, label, unit, digits, source
 ROWS = [
@@ -51,11 +55,40 @@ def read_values(path):
     return values
 
 
-def table(values, rows=ROWS, corners=CORNERS):
-    head = "| figure | unit | source | " + " | ".join(corners) + " |"
-    lines = [head, "|" + "---|" * (3 + len(corners))]
+def project_corners(path=ROOT / "signoff" / "nephos.toml"):
+    with open(path, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def bounds(paths=(ROOT / "signoff" / "nephos.limits.toml", ROOT / "signoff" / "nephos.toml")):
+    """Limits of each row: (min, max, unit)."""
+    found = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return found
+
+
+def worst(values, row, corners, limits):
+    """The value nearest its limit over the corners, with its corner, or None where none was judged."""
+    low, high, unit = limits[row]
+    found = [(margin(values[(row, corner)], low, high, unit), corner) for corner in corners if (row, corner) in values]
+    if not found:
+        return None
+    corner = min(found)[1]
+    return values[(row, corner)], corner
+
+
+def table(values, rows=ROWS, corners=CORNERS, extra=(), limits=None):
+    """Values at the given corners, and the worst over the extra corners with where it falls."""
+    head = "| figure | unit | source | " + " | ".join(corners) + (" | worst of the other corners" if extra else "") + " |"
+    lines = [head, "|" + "---|" * (3 + len(corners) + bool(extra))]
     for row, label, unit, digits, source in rows:
         cells = [f"{values[(row, corner)]:.{digits}f}" if (row, corner) in values else "" for corner in corners]
+        if extra:
+            found = worst(values, row, extra, limits)
+            cells.append("" if found is None else f"{found[0]:.{digits}f} ({found[1]})")
         if not any(cells):
             raise TableError(f"row {row} has no value at any corner")
         lines.append(f"| {label} | {unit} | {source} | " + " | ".join(cells) + " |")
@@ -67,7 +100,7 @@ def main(argv=None):
     parser.add_argument("values", type=Path, nargs="?", default=Path("build/signoff/nephos/spec/values.csv"))
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(table(read_values(args.values)))
+        sys.stdout.write(table(read_values(args.values), extra=project_corners(), limits=bounds()))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

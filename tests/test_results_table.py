@@ -36,3 +36,23 @@ def test_garbled_values_fail(tmp_path):
         results_table.read_values(path)
     with pytest.raises(OSError):
         results_table.read_values(tmp_path / "missing.csv")
+
+
+def test_worst_of_the_other_corners_in_either_order():
+    values = {("noise", "tt"): 340.8, ("noise", "a"): 391.0, ("noise", "b"): 384.0,
+              ("peaking_time", "a"): 1.41, ("peaking_time", "b"): 2.57}
+    limits = {"noise": (None, 400, "e- rms"), "peaking_time": (1.4, 2.6, "us")}
+    rows = [("noise", "ENC", "e-", 1, "extracted"), ("peaking_time", "peaking", "us", 3, "extracted")]
+    for extra in (["a", "b"], ["b", "a"]):
+        text = results_table.table(values, rows=rows, corners=["tt"], extra=extra, limits=limits)
+        assert "| ENC | e- | extracted | 340.8 | 391.0 (a) |" in text
+        assert "| peaking | us | extracted |  | 1.410 (a) |" in text
+    assert results_table.worst(values, "noise", ["c"], limits) is None
+
+
+def test_project_corners_and_bounds_read_the_configuration():
+    names = results_table.project_corners()
+    assert names and "tt" not in names
+    limits = results_table.bounds()
+    assert limits["noise"] == (None, 400, "e- rms")
+    assert limits["peaking_time"][:2] == (1.4, 2.6)
