@@ -131,6 +131,24 @@ fs_rhigh_clow_hot_1v7  csa_open_loop_gain, dummy_stability                   not
 
 .. end thin extracted
 
+Peaking-time spread
+-------------------
+
+The resistors and MIM with temperature take a ratio of 1.763 of the window's
+1.857 (2.6 over 1.4 us). The terms below are what the transistors and the supply
+add at each end of the grid, each measured as the distance of the end point from
+the grid point that differs from it in one axis only, and the opamps' and the
+CSA's delays at both ends. The res_high_po width offset follows the transistor
+corner, so it is part of the transistor term, and its size for each leg width
+is given from the kit's model. The integrators' Rin and Ri are drawn 2.85 um wide
+for that reason, and their NMOS mirror is L 4 um so that the opamps' delay moves
+less with the supply (note ``channel-peaking-spread``, which also records the
+attempts).
+
+.. begin spread extracted
+
+.. end spread extracted
+
 Grid
 ----
 

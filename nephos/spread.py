@@ -4,6 +4,7 @@ import argparse
 import math
 import subprocess
 import sys
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -94,18 +95,28 @@ def main(argv=None):
 
     peaking = {point: figures["peaking_us"] for point, figures in pulse.items()}
     short, long = peaking[SHORT], peaking[LONG]
-    print(f"span {short:.4f} us at {SHORT} to {long:.4f} us at {LONG}, ratio {long / short:.4f} against {2.6 / 1.4:.4f}")
-    print(f"margins {100 * (short / 1.4 - 1):.2f} % at the short end, {100 * (1 - long / 2.6):.2f} % at the long end")
+    rows = [["span", f"{short:.4f} us at {SHORT}", f"{long:.4f} us at {LONG}"],
+            ["margin to the window", f"{100 * (short / 1.4 - 1):.2f} %", f"{100 * (1 - long / 2.6):.2f} %"]]
     for name, short_other, long_other in TERMS:
         at_short, at_long = stretch(short, peaking[short_other], long, peaking[long_other])
-        print(f"{name}: {at_short:+.2f} % at the short end, {at_long:+.2f} % at the long end")
-    for width, legs in WIDTHS:
-        print(f"width offset at w {width:g} ({legs}): {width_offset_pct(width, POLYCD['ss']):+.2f} % of R at ss, "
-              f"{width_offset_pct(width, POLYCD['ff']):+.2f} % at ff")
+        rows.append([name, f"{at_short:+.2f} %", f"{at_long:+.2f} %"])
     delays = {point: crossover_delay_ns([loop[point][f"unity_gain_int{k}_mhz"] for k in range(1, 5)]) for point in (SHORT, LONG)}
-    print(f"integrator crossover delay: {delays[SHORT]:.1f} ns at the short end, {delays[LONG]:.1f} ns at the long end, "
-          f"ratio {delays[LONG] / delays[SHORT]:.3f}")
-    print(f"CSA 10-90 % rise: {rise[SHORT]:.1f} ns at the short end, {rise[LONG]:.1f} ns at the long end")
+    rows.append(["integrator crossover delay, sum of 1/(2 pi f)", f"{delays[SHORT]:.1f} ns", f"{delays[LONG]:.1f} ns"])
+    rows.append(["CSA 10 to 90 % rise", f"{rise[SHORT]:.1f} ns", f"{rise[LONG]:.1f} ns"])
+    for width, legs in WIDTHS:
+        rows.append([f"res_high_po width offset at w {width:g} um ({legs}), kit formula",
+                     f"{width_offset_pct(width, POLYCD['ss']):+.2f} % of R at ss", f"{width_offset_pct(width, POLYCD['ff']):+.2f} % at ff"])
+    text = crossings.rst(["term", "short end", "long end"], rows)
+    print(text)
+    try:
+        document = crossings.write_section(crossings.DOCUMENT.read_text(), "spread extracted",
+                                           f"Made by ``make spread`` on {date.today().isoformat()}, extracted core, "
+                                           f"ratio {long / short:.4f} against {2.6 / 1.4:.4f}.\n\n{text}")
+    except crossings.CrossingError as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 1
+    crossings.DOCUMENT.write_text(document)
+    print(f"wrote {crossings.DOCUMENT.relative_to(ROOT)}")
     return 0
 
 
