@@ -95,12 +95,44 @@ def table(values, rows=ROWS, corners=CORNERS, extra=(), limits=None):
     return "\n".join(lines) + "\n"
 
 
+SUMMARY = ["function_corners", "conversion_gain", "peaking_time", "nonlinearity", "noise", "undershoot",
+           "baseline", "power", "stage_swing", "csa_stability", "dummy_stability", "integrator_stability",
+           "bias_startup", "channel_startup", "model_agreement", "csa_open_loop_gain"]
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def summary(values, limits, rows=ROWS, names=SUMMARY):
+    """One line a row: its limit and the worst value over every corner that judged it."""
+    labels = {row: (label, unit, digits) for row, label, unit, digits, _ in rows}
+    labels.setdefault("baseline", ("baseline, mean and 3 sigma, tt", "mV", 1))
+    lines = ["| figure | limit | worst | where |", "|---|---|---|---|"]
+    for row in names:
+        label, unit, digits = labels[row]
+        corners = sorted({corner for name, corner in values if name == row})
+        found = worst(values, row, corners, limits)
+        if found is None:
+            raise TableError(f"row {row} has no value at any corner")
+        low, high, _ = limits[row]
+        lines.append(f"| {label} | {limit_text(low, high)} {unit} | {found[0]:.{digits}f} | {found[1]} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the results by corner from a sign-off run's values.csv")
     parser.add_argument("values", type=Path, nargs="?", default=Path("build/signoff/nephos/spec/values.csv"))
+    parser.add_argument("--summary", action="store_true", help="the worst value of each row over every corner")
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(table(read_values(args.values), extra=project_corners(), limits=bounds()))
+        values = read_values(args.values)
+        if args.summary:
+            sys.stdout.write(summary(values, bounds()))
+        else:
+            sys.stdout.write(table(values, extra=project_corners(), limits=bounds()))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -56,3 +56,12 @@ def test_project_corners_and_bounds_read_the_configuration():
     limits = results_table.bounds()
     assert limits["noise"] == (None, 400, "e- rms")
     assert limits["peaking_time"][:2] == (1.4, 2.6)
+
+
+def test_summary_gives_the_worst_of_every_corner():
+    values = {("noise", "tt"): 340.8, ("noise", "ss_hot"): 389.4, ("noise", "a"): 384.0}
+    limits = {"noise": (None, 400, "e- rms")}
+    text = results_table.summary(values, limits, rows=[("noise", "ENC", "e-", 1, "extracted")], names=["noise"])
+    assert "| ENC | at most 400 e- | 389.4 | ss_hot |" in text
+    with pytest.raises(results_table.TableError):
+        results_table.summary({}, limits, rows=[("noise", "ENC", "e-", 1, "extracted")], names=["noise"])
