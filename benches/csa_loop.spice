@@ -42,6 +42,10 @@ ac dec 20 1 1g
 wrdata loop.txt v(av_csa) v(fv_csa) i(vpi_csa)
 
 * sweep smaller detectors for the least that keeps 45 degrees
+alter cdetv = 1p
+alter cdeti = 1p
+ac dec 20 1 1g
+wrdata loop_cdet_1p.txt v(av_csa) v(fv_csa) i(vpi_csa)
 alter cdetv = 2p
 alter cdeti = 2p
 ac dec 20 1 1g

@@ -101,7 +101,16 @@ def report(folder, drawn=None):
         key = group(name, drawn)
         groups[key] = groups.get(key, 0.0) + value ** 2
     rows = sorted(((np.sqrt(power) / per_electron, key) for key, power in groups.items()), reverse=True)
+    check_sum(rows, total)
     return rows, total
+
+
+def check_sum(rows, total, tolerance=0.01):
+    """The sources must add in quadrature to the integrated total, or a source is missing."""
+    summed = float(np.sqrt(sum(enc ** 2 for enc, _ in rows)))
+    if not rows or abs(summed / total - 1) > tolerance:
+        raise measure.MeasureError(f"the sources add up to {summed:.1f} e-, the total is {total:.1f} e-")
+    return summed
 
 
 def main(argv=None):

@@ -125,17 +125,19 @@ def detector_sweep(folder, names, figures):
     if not found:
         return {}
     swept = {f"phase_margin_cdet{value:g}p_deg": margin for value, margin in sorted(found.items())}
-    least = least_detector({**found, 10.0: figures["phase_margin_deg"]}, 45.0)
-    if least is not None:
-        swept["cdet_min_pf"] = least
+    swept["cdet_min_pf"] = least_detector({**found, 10.0: figures["phase_margin_deg"]}, 45.0)
     return swept
 
 
 def least_detector(margins, bound):
-    """The smallest detector above which every swept margin holds the bound, interpolated; None if 10 pF fails."""
+    """The smallest detector above which every swept margin holds the bound, interpolated.
+
+    Where every point holds it, this is the sweep's smallest detector, a floor of the sweep and
+    not a limit of the loop.
+    """
     points = sorted(margins.items())
     if points[-1][1] < bound:
-        return None
+        raise measure.MeasureError(f"no detector of the sweep keeps {bound:g} degrees")
     index = len(points) - 1
     while index > 0 and points[index - 1][1] >= bound:
         index -= 1

@@ -223,7 +223,8 @@ def test_least_detector_in_either_order():
     # a dip below the bound above a passing point sets the least from above it
     assert post.least_detector({2.0: 50, 3.0: 40, 4.0: 50, 10.0: 60}, 45) == pytest.approx(3.5)
     assert post.least_detector({2.0: 50, 10.0: 60}, 45) == pytest.approx(2.0)
-    assert post.least_detector({2.0: 30, 10.0: 40}, 45) is None
+    with pytest.raises(measure.MeasureError, match="no detector"):
+        post.least_detector({2.0: 30, 10.0: 40}, 45)
 
 
 def test_loop_post_refuses_garbled_sweep_name(tmp_path):

@@ -50,3 +50,14 @@ def test_extracted_devices_fold_by_model_and_size():
     assert noise_report.group("r.xdut.xcsa.xcore.x2.xr_body", drawn) == "xdut.xcsa.xcore res_high_po_0p35 l=200"
     assert noise_report.group("m.xdut.xcsa.xcore.x0.msky130_fd_pr__pfet_01v8", drawn) == "xdut.xcsa.xcore pfet_01v8 w=20 l=0.5"
     assert noise_report.group("m.xdut.xint1.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt", drawn) == "xdut.xint1.xcore.xm*"
+
+
+def test_sources_must_add_up_to_the_total():
+    rows = [(300.0, "xrf*"), (132.0, "xm1*"), (99.0, "xm2*")]
+    total = (300.0 ** 2 + 132.0 ** 2 + 99.0 ** 2) ** 0.5
+    assert noise_report.check_sum(rows, total) == pytest.approx(total)
+    assert noise_report.check_sum(rows[::-1], total) == pytest.approx(total)
+    with pytest.raises(measure.MeasureError, match="add up"):
+        noise_report.check_sum(rows[:2], total)
+    with pytest.raises(measure.MeasureError):
+        noise_report.check_sum([], total)
