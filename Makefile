@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
 
-.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint crossings crossings-config spread model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
+.PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint baseline-long crossings crossings-config spread model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -48,6 +48,10 @@ else
 	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic
 	grep -h '^op ' build/signoff/nephos.sim.oppoint/spec/oppoint/$(CORNER)/run.log
 endif
+
+# baseline under 200 mismatch samples at tt and ss_cold, for a tighter 3 sigma than the sign-off's 30
+baseline-long: venv layout
+	signoff sim $(CONFIG) baseline --corner tt,ss_cold --samples 200
 
 # equivalent noise charge by source, into build/noise (VIEW=schematic for the drawn core's schematic)
 noise-breakdown: venv extract

@@ -454,3 +454,206 @@ integrator's ``ref1`` against ``vref`` (0.08 to 0.76% for a 2 mV move of 10 to
 100 ns); the baseline shift per nA of leakage, which the model and the
 transistors share; and the 64-charge sweep's step and CPU time. The reviewer
 did not read the transistor netlists, the fit code or the model testbench.
+
+Review of the built channel with the drawn core
+-----------------------------------------------
+
+The landed channel was read as at a design review (netlists, layout script and
+GDS, extracted wiring, operating points, testbenches), with single runs on the
+extracted core. Its cases are below. Unless a row says otherwise, the figures
+come from ``make crossings`` over the 100-point grid on 2026-12-25 with the core
+as extracted (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - B1
+     - At ff, 85 C and 1.7 V the folding sinks sat 79 mV below saturation
+       and the CSA's open-loop gain fell to 67 dB. With resistors low and
+       MIM high the ENC was 405.85 e-. At sf and -20 C the cascode kept only
+       9 mV. The first full grid found the same fault at fs, 85 C and 1.7 V
+       (438.9 e-) and at sf, -20 C and 1.7 V (16.77 mV/fC).
+     - blocks the noise and gain rows at allowed points
+     - ``vcn`` comes from a replica of the sink in csa_bias: a quarter sink
+       unit fed 0.90 of its saturation current sits in triode, and a denser
+       diode in the cascodes' size bin sits on top. Both devices keep at
+       least 60 mV above VDSAT at the grid's extremes (note
+       ``csa_pz-cascode-bias-corners``). The open-loop gain row stays open
+       with three recorded attempts.
+     - ``make oppoint`` prints the sink's and the cascode's VDS less VDSAT
+       at the 20 extreme grid points (schematic): 60 to 75 mV and at least
+       60 mV. Noise at ff_rlow_chigh_hot_1v7 is 383.6 e- and the gain at
+       sf_rlow_chigh_cold_1v7 17.5 mV/fC on the grid, whose worst noise is
+       390.0 e- at ss_high_hot_1v7.
+   * - B2
+     - At ss, resistors and MIM low, -20 C and 1.9 V the peaking time was
+       1.3998 us against 1.4 us. The passives and temperature take 1.763 of
+       the 1.857 window and the channel took 1.847.
+     - blocks the peaking row at an allowed point
+     - Rin and Ri are drawn 2.85 um wide, where the width offset that
+       follows the transistor corner moves them by 0.4% instead of 1.6%,
+       the integrator's NMOS mirror is L 4 um and the bias resistor
+       w 2.85 um, so the opamps' delay moves less with the supply and the
+       corner. Ci was recentred (note ``channel-peaking-spread``). Faster
+       integrator opamps were tried and widened the spread.
+     - The grid: 1.422 us at ss_low_cold_1v9 to 2.562 us at
+       ff_high_hot_1v7, 1.57% and 1.48% inside the window. ``make spread``
+       writes the terms into doc/crossings.rst. Both ends are sign-off
+       corners.
+   * - B3
+     - The input row had no guard ring, and its n-well also held the
+       follower current sources and the loads. The dummy sink's drain
+       contact was 3.8 um off centre.
+     - degrades margin
+     - The input row has its own n-well with an n+ ring on ``vdd`` inside it
+       and a p+ ring on ``vss`` around it, the other PMOS share a second
+       well, and both sinks' drain contacts sit at the middle of their
+       fingers. The sizes of the drawn leaf are in cells/csa_core.toml,
+       read by the generator and the layout.
+     - ``signoff run signoff/csa_pz.toml``: DRC in KLayout and Magic with
+       zero errors and LVS matched. tests/test_layout.py checks that the
+       rings are closed and the contacts centred. Every row of
+       signoff/nephos.toml runs on the new extraction.
+   * - B4
+     - The core's own stability testbench fed the core from ideal 5 uA
+       sinks, so core_stability was taken at the typical current at every
+       corner.
+     - degrades a check
+     - benches/core_loop.spice instantiates the bias cell in each copy of
+       the broken loop, with the integrators' bias diodes on its other
+       outputs (note ``core_loop-ideal-bias``).
+     - core_stability at the five corners of signoff/csa_pz.toml in CI.
+
+The reader also found 38 degrees of CSA phase margin with a 2 pF detector at
+ff, high passives, 85 C and 1.7 V. With the replica bias the CSA loop keeps 45
+degrees down to at most 1.2 pF over the grid (``cdet_min_pf`` of the csa_loop
+testbench, doc/crossings.rst), and the project row
+csa_stability_small_detector holds the 2 pF margin at every corner of the
+sign-off.
+
+Review of the crossing, shaping-time and array plan
+---------------------------------------------------
+
+The plan's sections on the crossings, the shaping-time select and the
+eight-channel array were reviewed by hand calculation. F1 to F4 belong to
+parts that are not built yet (signoff/pending lists both), so their tests do
+not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - F1
+     - With 1 us nominal and the slow mode's spread, the fast peaking
+       reaches about 1.33 us at ff, high passives, 85 C and 1.7 V.
+     - blocks the fast peaking row
+     - Waits for the shaping-time select: centre the fast mode at 0.954 us
+       from the simulated fast pulse.
+     - Not built (second_shaping_time in signoff/pending).
+   * - F2
+     - Switching Cpz puts a differentiated copy of the CSA step into a
+       reference or adds a pole.
+     - blocks fast gain and undershoot
+     - Waits for the shaping-time select: Rin and Ri switched at the
+       integrator's virtual ground, with twins in the divider.
+     - Not built (second_shaping_time).
+   * - F3
+     - A peak detector reset to ``vref`` and one shared threshold ignore
+       each channel's own baseline.
+     - blocks the held-value budget
+     - Waits for the array: each detector follows its own channel in reset.
+     - Not built (eight_channel_array).
+   * - F4
+     - A hit during the readout is taken as a new event.
+     - blocks the array's function
+     - Waits for the array: edge trigger, re-arm after every hit is low.
+     - Not built (eight_channel_array).
+   * - F5
+     - Worst figures fell at grid points outside the sign-off's corners, so
+       CI did not judge the thinnest rows.
+     - degrades coverage
+     - Every grid point where a row comes within 2% of its limit (3 degrees
+       for a margin) is a corner of signoff/nephos.toml. After the fixes
+       above those are the four peaking-time ends, ss_low_cold_1v9,
+       fs_low_cold_1v9, ff_high_hot_1v9 and sf_high_hot_1v7, besides
+       ff_high_hot_1v7 and ss_low_cold_1v7, which were corners already.
+     - ``make crossings`` lists the thin points beside the sign-off corner
+       that holds each, and fails when its count of points outside a row
+       differs from the sign-off's.
+
+Review of the changed plan over the grid
+----------------------------------------
+
+The plan with ``design_changes.rst`` after the replica bias, the wider legs and
+the guard rings was reviewed again, with only the specification and the
+changed plan as input. The reviewer worked by hand calculation and small
+numeric models from the kit's model files, and simulated no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G1
+     - The noise budget at ss_hot listed sources that add in quadrature to
+       363.7 e- against the 389 e- total, so about 138 e- was not assigned
+       and the choice between a smaller Cf and a lower sink gm could not be
+       made from it.
+     - budget error
+     - The remainder is the many smaller sources, which
+       ``make noise-breakdown`` prints as one line. The report now fails
+       when its sources do not add up to the total within 1%. The 380 e-
+       goal is not reached (390.0 e- at ss_high_hot_1v7); the smaller Cf
+       needs a new unit for Cf and Cpz in the drawn core and was not tried.
+     - tests/test_noise_report.py, and ``make noise-breakdown
+       CORNER=ss_hot``.
+   * - G2
+     - The baseline row rests on 30 samples. At 75.3 mV against 80 mV a
+       reseeded run, or any change of the netlist that reorders the
+       mismatch draws, could cross the limit with no change of design.
+     - degrades a margin
+     - ``make baseline-long`` runs 200 samples at tt and ss_cold. The joined
+       design gives 72.9 mV at ss_cold (sigma 21.4 mV) and the sign-off's
+       30 samples 67.9 mV. No term was cut in this round. The largest terms
+       are the first two integrators' offsets.
+     - ``make baseline-long`` (run of 2026-12-25) and the baseline rows in
+       CI.
+   * - G3
+     - The tt open-loop gain was given twice, as 81.2 dB in the budget and
+       about 15,000 (83.5 dB) in the model section.
+     - misleads a user
+     - The model section's figure came from the record before the replica
+       bias. It now gives only the record's shape, and the open row gives
+       the csa_loop testbench's figures.
+     - csa_loop testbench at every corner (row csa_open_loop_gain).
+   * - G4
+     - ``cdet_min_pf`` read 2 pF where every detector of the sweep kept 45
+       degrees, a floor of the sweep that reads like a limit.
+     - misleads a user
+     - The sweep starts at 1 pF, the figure is documented as the sweep's
+       floor where every point passes, and the testbench fails when no
+       detector keeps 45 degrees.
+     - tests/test_measure.py, and the csa_loop testbench over the grid.
+
+The reviewer also checked and found sound: start-up of the replica, which takes
+only ``vbn``; the settling of the 2 MOhm and 10 pF filter inside the supply
+ramp; the replica's noise at the input (6 e- or less); its mismatch against the
+sinks; the pole-zero tracking with Rpz at 0.69 um and Rf at 0.35 um (a tail of
+0.17% of the peak); the divider's tracking of the chain over the corners; the
+wide legs' poly capacitance at the virtual ground; the element values and the
+peaking range; and the power and output-stage currents.

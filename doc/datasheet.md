@@ -23,7 +23,9 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 **Cf and the pole-zero network.** Cf is 250 fF, one unit of the MIM array. Cpz is 46 of the same units (11.5 pF), and Rpz (127.9 kOhm, eight and a half legs of 15 kOhm) is chosen so that Rpz*Cpz equals the simulated decay of the CSA (1.47 us), not Rf*Cf, because the line stretches the decay. Cpz*(Rpz||Rin) is 0.38 us, close to the integrators' tau.
 
-**Integrator gain and time constant.** g = 2.183 and tau = 0.364 us. The gain is split evenly over the four integrators, so that no stage swings more than 500 mV for 20 fC and no integrator needs a large gain, which limits the headroom needed and the offsets of the direct-coupled chain. g is trimmed by one short leg of Ri (about 1% per 2 um), and every other leg of Rin and Ri is the same 15 kOhm leg, so the gain follows no resistor corner. tau was set on the simulated channel with the core as extracted, so that the peaking time lies inside 1.4 to 2.6 us at the crossings of fast transistors with slow passives and the reverse.
+**Integrator gain and time constant.** g = 2.182 and tau = 0.370 us (Ri 98.2 kOhm, Ci 3.76 pF). The gain is split evenly over the four integrators, so that no stage swings more than 500 mV for 20 fC and no integrator needs a large gain, which limits the headroom needed and the offsets of the direct-coupled chain. g is trimmed by one short leg of Ri (about 9 um of leg per 1% of channel gain), and every other leg of Rin and Ri is the same 15 kOhm leg, so the gain follows no resistor corner. Rin and Ri are drawn 2.85 um wide, because the kit moves the width of res_high_po by about 0.011 um with the transistor corner, which shifts a 0.69 um leg by 1.6% and this one by 0.4%. The integrator's NMOS mirror is L 4 um and the bias resistor w 2.85 um, so that the opamps' delay moves less with the supply and the corner. tau was set on the simulated channel with the core as extracted, so that the peaking time lies inside 1.4 to 2.6 us with at least 1% to spare over the whole grid of the specification's ranges (doc/crossings.rst).
+
+**Folding-sink bias.** The folding sinks and their cascodes share the headroom below `x`, which is only about 0.6 V at ss, -20 C and 1.7 V. The cascode gate `vcn` comes from a replica of the sink: a quarter sink unit fed 0.90 of its saturation current sits in triode at a fixed share of its VDSAT, and a diode in the cascodes' size bin on top of it adds a little more than a cascode's VGS. The sinks thus keep their VDSAT plus 60 to 75 mV at every corner, and the rest of `x` goes to the cascodes. `vcn` is filtered by 2 MOhm and 10 pF, so that the replica's noise stays off the cascode gates.
 
 **Reference `ref1`.** The CSA output idles about 0.3 V above `vref`, and the DC path through Rpz and Rin carries that difference into the chain. The divider from the dummy's output `vdum` to `vref` is built from four strings of Rpz + Rin and four strings of Ri, so its ratio is the chain's by construction at every resistor corner, and the first integrator idles at `vref`. Its Thevenin resistance is 15.6 kOhm.
 
@@ -48,10 +50,12 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 | supply `vdd` | 1.7 to 1.9 V |
 | reference `vref` | half the supply |
 | temperature | -20 to 85 C |
-| detector capacitance | 10 pF nominal; 5 to 20 pF characterised for noise |
+| detector capacitance | 10 pF nominal; at least 2 pF for 45 degrees of CSA phase margin at every corner; 5 to 20 pF characterised for noise |
 | input charge | 0.4 to 20 fC within 1% nonlinearity at every corner |
 | output load | 2 pF |
-| process | SKY130 (sky130A), tt, ss and ff transistors with resistor and MIM corners |
+| process | SKY130 (sky130A), tt, ss, ff, sf and fs transistors, with resistors and MIM each low, typical or high |
+
+The smallest detector that keeps 45 degrees of CSA phase margin was measured at every point of the grid by the CSA loop testbench, which sweeps the detector from 1 to 8 pF, and doc/crossings.rst gives its worst point. The 2 pF limit above leaves margin over that, and the sign-off checks the loop with 2 pF at each of its corners.
 
 ## Results by corner
 
