@@ -26,7 +26,7 @@ rows are not listed.
 
 .. begin worst extracted
 
-Made by ``make crossings`` on 2026-12-25, extracted core.
+Made by ``make crossings`` at commit ee15018 on 2026-12-25, extracted core.
 
 ============================ ================================ =================== ====================== ======== ======== ==============
 row                          figure                           limit               worst point            value    margin   points outside
@@ -49,6 +49,14 @@ csa_stability_small_detector csa_loop.phase_margin_cdet2p_deg at least 45 deg   
 The smallest detector that keeps 45 degrees of CSA phase margin is largest at sf_rlow_chigh_cold_1v9, 1.43 pF. The nominal baseline, without mismatch, is largest at sf_rhigh_clow_cold_1v9, 17.9 mV.
 
 .. end worst extracted
+
+Against the plan's goals for the grid, the peaking time and the conversion gain
+keep more than 1% of their windows at both ends, and the CSA and dummy loops
+stay above 45 degrees. The noise goal of 380 e- is not reached, with the worst
+point in the table above. It needs a smaller Cf, which means a new unit for Cf
+and for the 46 Cpz units of the drawn core, and that was not tried. The CSA
+open-loop gain row stays open with its three recorded attempts
+(signoff/pending).
 
 Thin points
 -----------

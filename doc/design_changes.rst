@@ -194,9 +194,10 @@ three changes that the block runs called for.
   resistance and capacitance, behind one real pole and one pole pair, which
   the fit needs to follow the closed-loop edge of the charge step. The fit
   uses the loop gain above 20 kHz only, where the pulse has its energy. The
-  block's loop record is one plain pole there and below: about 15,000 at DC,
-  falling as 1/f from about 600 Hz, with |T| f about 9.4 MHz between 3 and
-  40 kHz at tt (model testbench at tt, csa_loop.txt of its block runs). The
+  block's loop record is one plain pole there and below: 11,480 (81.2 dB) at
+  DC, the figure of the csa_loop testbench, falling as 1/f from about 550 Hz,
+  with |T| f about 6.2 MHz between 3 and 40 kHz at tt (model testbench at tt in
+  the clean-clone CI of commit 88ed5ce, csa_loop.txt of its block runs). The
   model's DC gain is a fitted equivalent and not the transistors'.
 - The integrator is a two-stage amplifier with a Miller capacitor, its zero
   resistor, and a current limit on the second stage, in place of one pole and an
@@ -234,20 +235,27 @@ Budgets as simulated
      - now, from the testbenches
    * - ENC at ss_hot
      - 373 e-
-     - 389 e- on the extracted core: Rf 305 e-, input 132 e-, sinks 99 e-,
-       integrator 1's Ri 63 e- and its transistors 60 e-, the ``ref1``
-       divider strings 42 and 31 e-, the sink-gate filter resistors 42 e-
-       (``make noise-breakdown CORNER=ss_hot``)
+     - 390.0 e- on the extracted core: Rf 307 e-, input 131 e-, sinks 98 e-,
+       integrator 1's Ri 63 e- and its transistors 61 e-, integrator 2's
+       transistors 49 e- and Rin 48 e-, the ``ref1`` divider strings 42 and
+       31 e-, the sink-gate filter resistors 42 e-, and 44 e- from the 63
+       smallest sources (``make noise-breakdown CORNER=ss_hot``, run of
+       2026-12-25, whose sources add up to the total)
    * - power at tt
      - 1.24 mW
-     - 1.24 mW
+     - 1.239 mW (clean-clone CI of commit 88ed5ce)
    * - baseline, 3 sigma of 30 samples
      - 60 mV
-     - 54 to 62 mV, mean and 3 sigma, at the five corners, before the
-       cascode-gate replica. With it, the five corners give 67.3 to 75.3 mV
-       (ss_cold), because the new devices change the sample set
+     - 52.2 to 67.9 mV (ss_cold), mean and 3 sigma, at the five corners in
+       the clean-clone CI of commit 88ed5ce, and
+       72.9 mV at ss_cold with 200 samples (``make baseline-long``). The
+       replica's devices reorder the mismatch draws, which moved the
+       30-sample figure from 62 to 68 mV. With the same device list the old
+       follower and the replica give the same sigma
        (note ``csa_pz-cascode-bias-corners``)
    * - CSA open-loop gain
      - above 80 dB
-     - 81.2 dB at tt, 78.9 dB at ss_cold, 78.5 dB at ss_hot (note
-       ``csa_pz-open-loop-gain-attempt-4``)
+     - 81.2 dB at tt, 79.0 dB at ss_cold, 78.6 dB at ss_hot and 76.7 dB at
+       ss_low_cold_1v7 (clean-clone CI of commit 88ed5ce), and 67.8 dB at the
+       grid's worst point sf_low_hot_1v7 (``make crossings``), note
+       ``csa_pz-open-loop-gain-attempt-4``

@@ -246,6 +246,14 @@ def write_section(text, tag, body):
     return text[:text.index(begin)] + "\n".join([begin, "", body, "", end]) + text[text.index(end) + len(end):]
 
 
+def commit():
+    """The checkout's commit, marked where the tree differs from it."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossingError(f"git describe failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def run(names, jobs, schematic):
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(names),
                "-j", str(jobs), "--samples", "0"] + (["--schematic"] if schematic else [])
@@ -285,7 +293,8 @@ def main(argv=None):
         skipped = open_rows()
         found = thin_points(margins, points, skipped)
         view = "schematic" if args.schematic else "extracted"
-        stamp = f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` on {date.today().isoformat()}, {view} core."
+        stamp = (f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` at commit {commit()} "
+                 f"on {date.today().isoformat()}, {view} core.")
         text = DOCUMENT.read_text()
         text = write_section(text, f"worst {view}", stamp + "\n\n" + worst_table(worst) + "\n\n" + extra_lines(figures, names))
         text = write_section(text, f"thin {view}", thin_table(found, skipped))

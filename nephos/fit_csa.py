@@ -31,7 +31,7 @@ AMPLIFIER = {"gm": 4e-3, "ro": 1.5e6, "co": 0.7e-12, "tp": 4e-9, "a1": 0.5e-9, "
 
 # weights of V(in), of the edge of V(x) and of the loop gain
 # Fit the loop gain above 20 kHz only, where the pulse has its energy. Below it the record is one
-# plain pole (|T| f about 9.4 MHz at tt), which sets only the DC gain and the charge deficit.
+# plain pole (|T| f about 6.2 MHz at tt), which sets only the DC gain and the charge deficit.
 IN_WEIGHT = 0.3
 EDGE = 0.1e-6
 EDGE_WEIGHT = 3.0

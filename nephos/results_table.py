@@ -23,6 +23,7 @@ ROWS = [
     ("power", "idle power", "mW", 3, "extracted"),
     ("baseline_corners", "baseline, mean and 3 sigma", "mV", 1, "extracted"),
     ("csa_stability", "CSA phase margin", "deg", 1, "extracted"),
+    ("csa_stability_small_detector", "CSA phase margin, 2 pF detector", "deg", 1, "extracted"),
     ("csa_open_loop_gain", "CSA open-loop gain", "dB", 1, "extracted"),
     ("dummy_stability", "dummy phase margin", "deg", 1, "extracted"),
     ("integrator_stability", "integrator phase margin", "deg", 1, "extracted"),

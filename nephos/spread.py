@@ -110,7 +110,7 @@ def main(argv=None):
     print(text)
     try:
         document = crossings.write_section(crossings.DOCUMENT.read_text(), "spread extracted",
-                                           f"Made by ``make spread`` on {date.today().isoformat()}, extracted core, "
+                                           f"Made by ``make spread`` at commit {crossings.commit()} on {date.today().isoformat()}, extracted core, "
                                            f"ratio {long / short:.4f} against {2.6 / 1.4:.4f}.\n\n{text}")
     except crossings.CrossingError as error:
         print(f"spread: {error}", file=sys.stderr)

@@ -59,29 +59,30 @@ The smallest detector that keeps 45 degrees of CSA phase margin was measured at 
 
 ## Results by corner
 
-The table gives every judged figure at the seven corners of the sign-off: the five of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C) and the two crossings ss_rclow_cold and ff_rchigh_hot_1v7, which give the shortest and the longest peaking time. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit 77acce3 on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
+The table gives every judged figure at the five corners of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C), and the worst over the six further corners of the sign-off with the corner where it falls. Those six are the points of the grid where a row comes within 2% of its limit (doc/crossings.rst, where every grid point is given). "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit 88ed5ce on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
 
-| figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_rclow_cold | ff_rchigh_hot_1v7 |
-|---|---|---|---|---|---|---|---|---|---|
-| output peak, 20 fC | mV | extracted | 396.7 | 352.6 | 353.1 | 448.7 | 445.2 | 440.2 | 351.9 |
-| conversion gain | mV/fC | extracted | 19.84 | 17.63 | 17.65 | 22.43 | 22.26 | 22.01 | 17.60 |
-| peaking time | us | extracted | 1.929 | 2.394 | 2.487 | 1.455 | 1.519 | 1.410 | 2.585 |
-| nonlinearity, 8 charges | % FS | extracted | 0.057 | 0.018 | 0.088 | 0.019 | 0.094 | 0.033 | 0.094 |
-| ENC at 10 pF | e- rms | extracted | 340.8 | 330.2 | 388.7 | 299.6 | 353.4 | 304.0 | 389.5 |
-| undershoot | % of peak | extracted | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| largest stage swing | mV | extracted | 396.7 | 352.6 | 353.1 | 448.7 | 445.2 | 440.2 | 351.9 |
-| idle power | mW | extracted | 1.219 |  |  |  |  |  |  |
-| baseline, mean and 3 sigma | mV | extracted | 53.6 | 60.9 | 53.8 | 53.3 | 45.7 |  |  |
-| CSA phase margin | deg | extracted | 68.9 | 73.5 | 65.7 | 71.3 | 66.4 | 73.6 | 63.8 |
-| CSA open-loop gain | dB | extracted | 83.7 | 78.5 | 79.1 | 85.7 | 81.0 | 74.3 | 75.3 |
-| dummy phase margin | deg | extracted | 58.4 | 62.7 | 55.7 | 59.6 | 51.9 | 51.9 | 50.9 |
-| integrator phase margin | deg | extracted | 83.1 | 90.5 | 88.5 | 76.9 | 76.2 | 80.8 | 85.8 |
-| bias after power-up | uA | extracted | 5.15 | 3.84 | 5.01 | 5.55 | 7.29 | 5.74 | 4.79 |
-| settling after power-up | us | extracted | 155 | 273 | 246 | 60 | 27 | 133 | 252 |
-| model peak error | % | model | 0.16 | 0.07 | 0.26 | 0.04 | 0.34 | 0.35 | 0.32 |
-| model nonlinearity, 64 charges | % FS | model | 0.024 | 0.031 | 0.065 | 0.101 | 0.042 | 0.066 | 0.011 |
+| figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst of the other corners |
+|---|---|---|---|---|---|---|---|---|
+| output peak, 20 fC | mV | extracted | 395.5 | 350.5 | 352.7 | 446.0 | 445.5 | 445.7 (fs_low_cold_1v9) |
+| conversion gain | mV/fC | extracted | 19.77 | 17.53 | 17.64 | 22.30 | 22.28 | 22.29 (fs_low_cold_1v9) |
+| peaking time | us | extracted | 1.937 | 2.430 | 2.527 | 1.443 | 1.508 | 2.562 (ff_high_hot_1v7) |
+| nonlinearity, 8 charges | % FS | extracted | 0.032 | 0.031 | 0.033 | 0.026 | 0.036 | 0.038 (ff_high_hot_1v9) |
+| ENC at 10 pF | e- rms | extracted | 341.9 | 333.3 | 390.0 | 300.5 | 351.7 | 387.7 (sf_high_hot_1v7) |
+| undershoot | % of peak | extracted | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (ss_low_cold_1v9) |
+| largest stage swing | mV | extracted | 395.5 | 350.5 | 352.7 | 446.0 | 445.5 | 445.7 (fs_low_cold_1v9) |
+| idle power | mW | extracted | 1.239 |  |  |  |  |  |
+| baseline, mean and 3 sigma | mV | extracted | 60.3 | 67.9 | 60.6 | 59.7 | 52.2 |  |
+| CSA phase margin | deg | extracted | 71.8 | 70.0 | 72.8 | 71.0 | 74.4 | 70.8 (fs_low_cold_1v9) |
+| CSA phase margin, 2 pF detector | deg | extracted | 50.7 | 48.4 | 51.8 | 49.8 | 54.2 | 49.4 (ss_low_cold_1v9) |
+| CSA open-loop gain | dB | extracted | 81.2 | 79.0 | 78.6 | 82.4 | 81.3 | 76.7 (ss_low_cold_1v7) |
+| dummy phase margin | deg | extracted | 55.7 | 53.4 | 60.3 | 50.7 | 58.3 | 49.0 (ss_low_cold_1v7) |
+| integrator phase margin | deg | extracted | 81.4 | 88.1 | 86.6 | 75.7 | 75.1 | 73.7 (fs_low_cold_1v9) |
+| bias after power-up | uA | extracted | 5.15 | 3.81 | 4.94 | 5.62 | 7.36 | 4.83 (ff_high_hot_1v7) |
+| settling after power-up | us | extracted | 145 | 247 | 238 | 56 | 72 | 263 (sf_high_hot_1v7) |
+| model peak error | % | model | 0.07 | 0.00 | 0.02 | 0.07 | 0.11 | 0.11 (ss_low_cold_1v7) |
+| model nonlinearity, 64 charges | % FS | model | 0.024 | 0.030 | 0.063 | 0.018 | 0.043 | 0.072 (sf_high_hot_1v7) |
 
-The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain row (80 dB) is the project's own and is not met at four corners; it sets the charge deficit, which the gain rows already include.
+The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain goal of 80 dB goes beyond the specification and is not met at five of the eleven corners. It sets the charge deficit, which the gain figures already include, and at 76.7 dB the deficit Ctot/(A0 Cf) is about 0.7% of the signal. The CSA loop also keeps 45 degrees with a 2 pF detector at every corner of the sign-off and at every point of the grid (doc/crossings.rst).
 
 ![Output for 20 fC at the five corners](pulse_corners.png)
 
@@ -145,6 +146,6 @@ The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fi
 
 ## Layout
 
-The CSA core is 395 by 278 um and passes DRC (KLayout and Magic) and LVS (signoff/csa_pz.toml). The transistor rows run along the bottom, with the Rf serpentine and its centred Rpz legs at the left and the MIM array with its dummy ring at the right. The extracted wiring adds 106 fF at `in`, 81 fF at `x` and 71 fF at the folding node.
+The CSA core is 395 by 279 um and passes DRC (KLayout and Magic) and LVS (signoff/csa_pz.toml). The transistor rows run along the bottom, with the Rf serpentine and its centred Rpz legs at the left and the MIM array with its dummy ring at the right. The input row sits in an n-well of its own, with an n+ ring on `vdd` inside it and a p+ ring on `vss` around it, and the loads and current sources share a second n-well. The extracted wiring adds 106 fF at `in`, 81 fF at `x`, 68 fF at the folding node and 6.5 fF at the dummy's folding node (`make extract`, run of 2026-12-25).
 
 ![The drawn core](csa_core_layout.png)
