@@ -96,6 +96,22 @@ attempts).
 
 .. begin spread extracted
 
+Made by ``make spread`` at commit d8fc75e on 2026-12-25, extracted core, ratio 1.8019 against 1.8571.
+
+==================================================================================== ============================ ============================
+term                                                                                 short end                    long end
+==================================================================================== ============================ ============================
+span                                                                                 1.4216 us at ss_low_cold_1v9 2.5616 us at ff_high_hot_1v7
+margin to the window                                                                 1.54 %                       1.48 %
+supply, 1.7 against 1.9 V                                                            +0.58 %                      +0.37 %
+transistor corner with the leg width, against tt                                     +0.70 %                      +0.72 %
+integrator crossover delay, sum of 1/(2 pi f)                                        111.9 ns                     180.1 ns
+CSA 10 to 90 % rise                                                                  17.9 ns                      21.6 ns
+res_high_po width offset at w 0.35 um (Rf), kit formula                              -3.26 % of R at ss           +3.49 % at ff
+res_high_po width offset at w 0.69 um (Rpz, Rz), kit formula                         -1.57 % of R at ss           +1.62 % at ff
+res_high_po width offset at w 2.85 um (Rin, Ri, divider, bias resistor), kit formula -0.38 % of R at ss           +0.39 % at ff
+==================================================================================== ============================ ============================
+
 .. end spread extracted
 
 Grid

@@ -503,7 +503,7 @@ as extracted (doc/crossings.rst).
        corner. Ci was recentred (note ``channel-peaking-spread``). Faster
        integrator opamps were tried and widened the spread.
      - The grid: 1.422 us at ss_low_cold_1v9 to 2.562 us at
-       ff_high_hot_1v7, 1.57% and 1.48% inside the window. ``make spread``
+       ff_high_hot_1v7, 1.54% and 1.48% inside the window. ``make spread``
        writes the terms into doc/crossings.rst. Both ends are sign-off
        corners.
    * - B3

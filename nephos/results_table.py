@@ -123,12 +123,48 @@ def summary(values, limits, rows=ROWS, names=SUMMARY):
     return "\n".join(lines) + "\n"
 
 
+MODEL_COLUMNS = [("transistor_peak_mv", "transistors' peak (mV)", ".1f"), ("model_peak_mv", "model's peak (mV)", ".1f"),
+                 ("model_minus_transistor_pct", "difference (%)", "+.2f"),
+                 ("transistor_peaking_us", "transistors' peaking (us)", ".3f"), ("model_peaking_us", "model's peaking (us)", ".3f"),
+                 ("transistor_inl8_pct", "transistors, 8 charges (% FS)", ".3f"), ("model_inl8_pct", "model, 8 charges (% FS)", ".3f"),
+                 ("inl64_pct", "model, 64 charges (% FS)", ".3f")]
+
+
+def model_figures(log_text):
+    """The name = value lines that the model testbench printed."""
+    found = {}
+    for line in log_text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise TableError(f"unreadable model figure {line!r}") from None
+    return found
+
+
+def model_table(runs, corners):
+    """The model against the transistors at each corner, from the model testbench's logs."""
+    lines = ["| corner | " + " | ".join(title for _, title, _ in MODEL_COLUMNS) + " |", "|---|" + "---|" * len(MODEL_COLUMNS)]
+    for corner in corners:
+        figures = model_figures((Path(runs) / corner / "command.log").read_text())
+        missing = [name for name, _, _ in MODEL_COLUMNS if name not in figures]
+        if missing:
+            raise TableError(f"the model log at {corner} has no {', '.join(missing)}")
+        lines.append(f"| {corner} | " + " | ".join(f"{figures[name]:{form}}" for name, _, form in MODEL_COLUMNS) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the results by corner from a sign-off run's values.csv")
     parser.add_argument("values", type=Path, nargs="?", default=Path("build/signoff/nephos/spec/values.csv"))
     parser.add_argument("--summary", action="store_true", help="the worst value of each row over every corner")
+    parser.add_argument("--model", action="store_true", help="the model against the transistors at each corner")
     args = parser.parse_args(argv)
     try:
+        if args.model:
+            sys.stdout.write(model_table(args.values.parent / "model", CORNERS + project_corners()))
+            return 0
         values = read_values(args.values)
         if args.summary:
             sys.stdout.write(summary(values, bounds()))

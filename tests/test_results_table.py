@@ -65,3 +65,30 @@ def test_summary_gives_the_worst_of_every_corner():
     assert "| ENC | at most 400 e- | 389.4 | ss_hot |" in text
     with pytest.raises(results_table.TableError):
         results_table.summary({}, limits, rows=[("noise", "ENC", "e-", 1, "extracted")], names=["noise"])
+
+
+LOG = """model: pulse through the model
+peak_error_pct = 0.0663633
+model_minus_transistor_pct = -0.0663633
+model_peak_mv = 395.2
+model_peaking_us = 1.93358
+transistor_peak_mv = 395.461
+transistor_peaking_us = 1.93717
+model_inl8_pct = 0.0214379
+transistor_inl8_pct = 0.031952
+inl64_pct = 0.0243692
+"""
+
+
+def test_model_table_reads_each_corner_log(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(LOG)
+    text = results_table.model_table(tmp_path, ["ss_hot", "tt"])
+    assert text.splitlines()[2].startswith("| ss_hot | 395.5 | 395.2 | -0.07 | 1.937 | 1.934 | 0.032 | 0.021 | 0.024 |")
+    (tmp_path / "tt" / "command.log").write_text(LOG.replace("inl64_pct = 0.0243692\n", ""))
+    with pytest.raises(results_table.TableError, match="inl64_pct"):
+        results_table.model_table(tmp_path, ["tt"])
+    (tmp_path / "tt" / "command.log").write_text("model_peak_mv = lots\n")
+    with pytest.raises(results_table.TableError, match="unreadable"):
+        results_table.model_table(tmp_path, ["tt"])

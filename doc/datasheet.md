@@ -92,17 +92,17 @@ The noise is the output noise from .noise through the whole channel, divided by 
 
 | detector | tt | ss_hot |
 |---|---|---|
-| 5 pF | 312.8 e- | 363.1 e- |
-| 10 pF | 342.1 e- | 391.0 e- |
-| 15 pF | 380.4 e- | 428.3 e- |
-| 20 pF | 426.2 e- | 473.7 e- |
-| slope of the best line | 7.57 e-/pF | 7.39 e-/pF |
+| 5 pF | 314.0 e- | 363.5 e- |
+| 10 pF | 342.7 e- | 390.9 e- |
+| 15 pF | 382.2 e- | 429.1 e- |
+| 20 pF | 429.2 e- | 475.4 e- |
+| slope of the best line | 7.70 e-/pF | 7.48 e-/pF |
 
-The points bend upwards, so the line's intercept (271 and 322 e-) is not the noise at 0 pF. At ss_hot the 400 e- limit is reached near 11 pF, so for strips above 10 pF you should budget about 7.5 e- per pF on top of the 10 pF figure. The values at 10 pF lie about 2 e- above those of the sign-off's noise testbench (388.7 e- at ss_hot), because that testbench takes its gain from a 2 fC pulse. These figures come from `make datasheet-runs` (the enc_cdet testbench of benches/datasheet.toml, runs of 2026-12-25).
+The points bend upwards, so the line's intercept (271 and 321 e-) is not the noise at 0 pF. At ss_hot the 400 e- limit is reached near 11 pF, so for strips above 10 pF you should budget about 7.5 e- per pF on top of the 10 pF figure. The values at 10 pF lie about 1 e- above those of the sign-off's noise testbench (results table), because that testbench takes its gain from a 2 fC pulse. These figures come from the transistor channel with the core as extracted (`make datasheet-runs`, the enc_cdet testbench of benches/datasheet.toml, runs of 2026-12-25 on the design of commit 88ed5ce).
 
 ![ENC against detector capacitance](enc_cdet.png)
 
-At ss_hot the feedback resistor dominates. Its 8 MOhm gives 305 e-, the input transistor 132 e-, the folding sinks 99 e-, and the first two integrators' resistors and transistors most of the rest. The contributions add in quadrature to 388.7 e- (`make noise-breakdown CORNER=ss_hot`, run of 2026-12-25). Only a larger Rf lowers the largest term, and Rf cannot grow much past 8 MOhm without breaking the pole-zero cancellation.
+At ss_hot, the grid's worst noise point, the feedback resistor dominates. Its 8 MOhm gives 307 e-, the input transistor 131 e-, the folding sinks 98 e-, the first integrator's Ri and transistors 63 and 61 e-, and the second integrator's transistors and Rin 49 and 48 e-. The rest comes from the divider strings, the sink-gate filter and many smaller sources, and all add in quadrature to 390.0 e- (extracted core, `make noise-breakdown CORNER=ss_hot`, run of 2026-12-25 on the design of commit 88ed5ce). Only a larger Rf lowers the largest term, and Rf cannot grow much past 8 MOhm without breaking the pole-zero cancellation. A smaller Cf would shrink every term after the CSA, but it needs a new unit for Cf and Cpz in the drawn core.
 
 ![Noise by source at ss_hot](noise_sources.png)
 
@@ -110,37 +110,41 @@ At ss_hot the feedback resistor dominates. Its 8 MOhm gives 305 e-, the input tr
 
 The output stays linear well past full scale. With charges from 0.4 fC upward (the range testbench of benches/datasheet.toml, runs of 2026-12-25), the nonlinearity stays within 1% of the fitted full scale up to 33 fC at tt (0.21%, 656 mV at the output) and up to 40 fC at ss_hot (0.37%, 707 mV), where the lower gain leaves more room. One step further (34 fC at tt, 45 fC at ss_hot) the output reaches its upper limit near 1.56 V and the nonlinearity jumps to 2 to 5%. At 33 fC the stages swing 122 mV (`csa`), 112 mV (`o1`), 187 mV (`o2`) and 343 mV (`o3`).
 
-The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity is at most 0.10% of full scale (ff_cold), in line with the transistors' at the eight amplitudes of the linearity testbench. At ff_cold the 64 charges show a step of 0.1% of full scale above 18.8 fC, where a stage of the model first reaches a limit. The eight charges of the linearity testbench, at 15 and 20 fC, cannot resolve it, so the transistors may or may not have it. The table below comes from the model testbench in the same clean-clone run as the results table. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
+The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity stays below 0.1% of full scale at every corner, in line with the transistors' at the eight amplitudes of the linearity testbench. The table below comes from the model testbench in the same clean-clone run as the results table and is printed by `python -m nephos.results_table --model`. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
 
 | corner | transistors' peak (mV) | model's peak (mV) | difference (%) | transistors' peaking (us) | model's peaking (us) | transistors, 8 charges (% FS) | model, 8 charges (% FS) | model, 64 charges (% FS) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 396.7 | 397.4 | +0.16 | 1.929 | 1.925 | 0.057 | 0.021 | 0.024 |
-| ss_cold | 352.6 | 352.9 | +0.07 | 2.394 | 2.386 | 0.018 | 0.027 | 0.031 |
-| ss_hot | 353.1 | 354.0 | +0.26 | 2.487 | 2.485 | 0.088 | 0.058 | 0.065 |
-| ff_cold | 448.7 | 448.5 | -0.04 | 1.455 | 1.450 | 0.019 | 0.016 | 0.101 |
-| ff_hot | 445.2 | 446.7 | +0.34 | 1.519 | 1.516 | 0.094 | 0.035 | 0.042 |
-| ss_rclow_cold | 440.2 | 441.8 | +0.35 | 1.410 | 1.405 | 0.033 | 0.057 | 0.066 |
-| ff_rchigh_hot_1v7 | 351.9 | 353.0 | +0.32 | 2.585 | 2.582 | 0.094 | 0.009 | 0.011 |
+| tt | 395.5 | 395.7 | +0.07 | 1.937 | 1.934 | 0.032 | 0.021 | 0.024 |
+| ss_cold | 350.5 | 350.5 | +0.00 | 2.430 | 2.424 | 0.031 | 0.028 | 0.030 |
+| ss_hot | 352.7 | 352.7 | -0.02 | 2.527 | 2.524 | 0.033 | 0.057 | 0.063 |
+| ff_cold | 446.0 | 446.4 | +0.07 | 1.443 | 1.439 | 0.026 | 0.016 | 0.018 |
+| ff_hot | 445.5 | 446.0 | +0.11 | 1.508 | 1.506 | 0.036 | 0.036 | 0.043 |
+| ss_low_cold_1v7 | 438.3 | 438.8 | +0.11 | 1.430 | 1.426 | 0.010 | 0.054 | 0.065 |
+| ss_low_cold_1v9 | 442.7 | 442.9 | +0.05 | 1.422 | 1.418 | 0.032 | 0.053 | 0.061 |
+| fs_low_cold_1v9 | 445.7 | 446.2 | +0.10 | 1.425 | 1.422 | 0.034 | 0.013 | 0.014 |
+| ff_high_hot_1v7 | 353.7 | 354.0 | +0.07 | 2.562 | 2.559 | 0.035 | 0.009 | 0.011 |
+| ff_high_hot_1v9 | 355.8 | 356.0 | +0.06 | 2.552 | 2.550 | 0.038 | 0.036 | 0.004 |
+| sf_high_hot_1v7 | 352.7 | 352.6 | -0.04 | 2.555 | 2.552 | 0.032 | 0.063 | 0.072 |
 
 ![Model linearity at tt with the eight transistor points](model_linearity.png)
 
 ## Overload recovery
 
-After a charge of 200 fC (ten times full scale) the output swings to +890 mV at tt (+840 mV at ss_hot), and it is back within 4 mV (1% of full scale) of its baseline 9.2 us after the charge at tt and 9.7 us at ss_hot. A 20 fC pulse that follows the overload keeps its own height to within 0.01% at tt and 0.43% at ss_hot, even 5 us later. At that time it still sits on the tail of the large pulse, so a readout that samples against a fixed baseline reads 6.7% high at tt and 19% high at ss_hot. From 10 us on the tail is gone (recovery testbench of benches/datasheet.toml, runs of 2026-12-25).
+After a charge of 200 fC (ten times full scale) the output swings to +890 mV at tt (+840 mV at ss_hot), and it is back within 4 mV (1% of full scale) of its baseline 9.4 us after the charge at tt and 10.0 us at ss_hot. A 20 fC pulse that follows the overload keeps its own height to within 0.04% at tt and 0.05% at ss_hot, even 5 us later. At that time it still sits on the tail of the large pulse, so a readout that samples against a fixed baseline reads 7.5% high at tt and 20% high at ss_hot. From 10 us on the tail is gone (transistor channel with the core as extracted, recovery testbench of benches/datasheet.toml, `make datasheet-runs`, runs of 2026-12-25 on the design of commit 88ed5ce).
 
 ## Leakage current
 
-The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip leakage current shifts the output baseline. A current flowing into `in` lowers the baseline by 44.8 mV per nA at tt and 50.9 mV per nA at ss_hot, and a current out of `in` raises it by the same amount, linear to within 0.05 mV up to 5 nA. The 20 fC peak moves by less than 0.2% over that range (leakage testbench of benches/datasheet.toml, runs of 2026-12-25). A shift towards the output's upper limit costs headroom. As an estimate from the dynamic range above, a 20 fC pulse on top of a raised baseline still fits below the limit up to about 5 nA at tt, but the linear range above 20 fC shrinks with every nA. If your strips leak more than a few nA, couple them through a capacitor or compensate the leakage at the input.
+The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip leakage current shifts the output baseline. A current flowing into `in` lowers the baseline by 44.7 mV per nA at tt and 51.3 mV per nA at ss_hot, and a current out of `in` raises it by the same amount, linear to within 0.05 mV up to 5 nA. The 20 fC peak moves by at most 0.1% over that range (transistor channel with the core as extracted, leakage testbench of benches/datasheet.toml, `make datasheet-runs`, runs of 2026-12-25 on the design of commit 88ed5ce). A shift towards the output's upper limit costs headroom. As an estimate from the dynamic range above, a 20 fC pulse on top of a raised baseline still fits below the limit up to about 5 nA at tt, but the linear range above 20 fC shrinks with every nA. If your strips leak more than a few nA, couple them through a capacitor or compensate the leakage at the input.
 
 ## Supply and power
 
-The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.27 fC at the input at tt (startup testbench, `signoff sim signoff/nephos.toml startup --corner tt`, run of 2026-12-25), and 10.04 to 10.31 fC over the seven corners of the clean-clone run named above. Each uV of supply noise in the shaper's band therefore adds about 64 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up at 5.15 uA and the output settles within 10 mV of its baseline 155 us after the end of the supply ramp at tt (273 us at ss_cold, results table). The channel draws 1.219 mW (677 uA) from 1.8 V at tt (power testbench).
+The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.43 fC at the input at tt, and 10.39 to 10.49 fC over the eleven corners of the sign-off (startup testbench, transistor channel with the core as extracted, in the clean-clone run named in the results section). Each uV of supply noise in the shaper's band therefore adds about 65 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up and the output settles within 10 mV of its baseline 145 us after the end of the supply ramp at tt, and within 263 us at every corner (results table). The channel draws 1.239 mW (688 uA) from 1.8 V at tt (power testbench, same run).
 
 ## Verilog-A model
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci, and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.35% on the 20 fC peak at every corner (results table), and its peaking time within 0.01 us.
+The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci, and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.11% on the 20 fC peak at every corner of the sign-off, and its peaking time within 0.01 us (table in section Dynamic range).
 
 The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so the transistors leave 1% nonlinearity at 34 fC at tt (section Dynamic range) and the model reads linear further. Its CSA does not clip at `x`, and the review of the model estimates that it recovers from a large overload faster than the transistors do. No committed testbench runs the model beyond 20 fC or through an overload. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
