@@ -291,6 +291,7 @@ def run_figures(runs=RUNS):
 def write_table(rows, target):
     lines = ["| bench | figure | value | corner | run folder |", "|---|---|---|---|---|"]
     lines += [f"| {bench} | {name} | {value:.4g} | {corner} | {folder} |" for bench, name, value, corner, folder in rows]
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text("\n".join(lines) + "\n")
 
 

@@ -55,7 +55,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 | output load | 2 pF |
 | process | SKY130 (sky130A), tt, ss, ff, sf and fs transistors, with resistors and MIM each low, typical or high |
 
-The smallest detector that keeps 45 degrees of CSA phase margin was measured at every point of the grid by the CSA loop testbench, which sweeps the detector from 1 to 8 pF, and doc/crossings.rst gives its worst point. The 2 pF limit above leaves margin over that, and the sign-off checks the loop with 2 pF at each of its corners.
+The smallest detector that keeps 45 degrees of CSA phase margin was measured at every point of the grid by the CSA loop testbench, which sweeps the detector from 1 to 8 pF. It is largest at sf transistors with low resistors and high MIM, -20 C and 1.9 V, where it is 1.43 pF (extracted core, `make crossings` of 2026-12-25, doc/crossings.rst). The 2 pF limit above leaves margin over that, and the sign-off checks the loop with 2 pF at each of its corners.
 
 ## Results by corner
 
@@ -108,7 +108,7 @@ At ss_hot, the grid's worst noise point, the feedback resistor dominates. Its 8 
 
 ## Dynamic range
 
-The output stays linear well past full scale. With charges from 0.4 fC upward (the range testbench of benches/datasheet.toml, runs of 2026-12-25), the nonlinearity stays within 1% of the fitted full scale up to 33 fC at tt (0.21%, 656 mV at the output) and up to 40 fC at ss_hot (0.37%, 707 mV), where the lower gain leaves more room. One step further (34 fC at tt, 45 fC at ss_hot) the output reaches its upper limit near 1.56 V and the nonlinearity jumps to 2 to 5%. At 33 fC the stages swing 122 mV (`csa`), 112 mV (`o1`), 187 mV (`o2`) and 343 mV (`o3`).
+The output stays linear well past full scale. With charges from 0.4 fC upward (transistor channel with the core as extracted, the range testbench of benches/datasheet.toml, `make datasheet-runs`, runs of 2026-12-25 on the design of commit 88ed5ce), the nonlinearity stays within 1% of the fitted full scale up to 33 fC at tt (0.25%, 654 mV at the output) and up to 40 fC at ss_hot (0.07%, 705 mV), where the lower gain leaves more room. One step further (34 fC at tt, 45 fC at ss_hot) the output reaches its upper limit and the nonlinearity jumps to 1.9% at tt and 4.8% at ss_hot. At 33 fC at tt the stages swing 119 mV (`csa`), 112 mV (`o1`), 186 mV (`o2`) and 343 mV (`o3`).
 
 The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity stays below 0.1% of full scale at every corner, in line with the transistors' at the eight amplitudes of the linearity testbench. The table below comes from the model testbench in the same clean-clone run as the results table and is printed by `python -m nephos.results_table --model`. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
 
