@@ -25,7 +25,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 **Integrator gain and time constant.** g = 2.182 and tau = 0.370 us (Ri 98.2 kOhm, Ci 3.76 pF). The gain is split evenly over the four integrators, so that no stage swings more than 500 mV for 20 fC and no integrator needs a large gain, which limits the headroom needed and the offsets of the direct-coupled chain. g is trimmed by one short leg of Ri (about 9 um of leg per 1% of channel gain), and every other leg of Rin and Ri is the same 15 kOhm leg, so the gain follows no resistor corner. Rin and Ri are drawn 2.85 um wide, because the kit moves the width of res_high_po by about 0.011 um with the transistor corner, which shifts a 0.69 um leg by 1.6% and this one by 0.4%. The integrator's NMOS mirror is L 4 um and the bias resistor w 2.85 um, so that the opamps' delay moves less with the supply and the corner. tau was set on the simulated channel with the core as extracted, so that the peaking time lies inside 1.4 to 2.6 us with at least 1% to spare over the whole grid of the specification's ranges (doc/crossings.rst).
 
-**Folding-sink bias.** The folding sinks and their cascodes share the headroom below `x`, which is only about 0.6 V at ss, -20 C and 1.7 V. The cascode gate `vcn` comes from a replica of the sink: a quarter sink unit fed 0.90 of its saturation current sits in triode at a fixed share of its VDSAT, and a diode in the cascodes' size bin on top of it adds a little more than a cascode's VGS. The sinks thus keep their VDSAT plus 60 to 75 mV at every corner, and the rest of `x` goes to the cascodes. `vcn` is filtered by 2 MOhm and 10 pF, so that the replica's noise stays off the cascode gates.
+**Folding-sink bias.** The folding sinks and their cascodes share the headroom below `x`, which is only about 0.6 V at ss, -20 C and 1.7 V. The cascode gate `vcn` comes from a replica of the sink: a quarter sink unit fed 0.90 of its saturation current sits in triode at a fixed share of its VDSAT, and a diode in the cascodes' size bin on top of it adds a little more than a cascode's VGS. The sinks thus keep their VDSAT plus 60 to 75 mV at the extreme points of the grid, and the rest of `x` goes to the cascodes, which keep at least 60 mV (schematic, `make oppoint`, runs of 2026-12-25). `vcn` is filtered by 2 MOhm and 10 pF, so that the replica's noise stays off the cascode gates.
 
 **Reference `ref1`.** The CSA output idles about 0.3 V above `vref`, and the DC path through Rpz and Rin carries that difference into the chain. The divider from the dummy's output `vdum` to `vref` is built from four strings of Rpz + Rin and four strings of Ri, so its ratio is the chain's by construction at every resistor corner, and the first integrator idles at `vref`. Its Thevenin resistance is 15.6 kOhm.
 
