@@ -82,7 +82,7 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 
 ## Continuous integration
 
-`bash .ci/run` in a fresh clone with an empty HOME took 1237 s (20 min 37 s) on this machine's 8 cores on 2026-12-25 (commit 88ed5ce). The channel's rows took 559 s and the two planted faults 622 s, most of both in the model testbench, which runs at each of the eleven corners and again for the integrator fault. The drawn core's configuration took about 15 s. The grid (`make crossings`) is not part of CI and took about 20 minutes on the same 8 cores.
+`bash .ci/run` in a fresh clone with an empty HOME took 1237 s (20 min 37 s) on this machine's 8 cores on 2026-12-25 (commit 88ed5ce). The channel's rows took 559 s and the two planted faults 622 s, most of both in the model testbench, which runs at each of the eleven corners and again for the integrator fault. The drawn core's configuration took about 15 s. A second clean-clone run at commit 10f66ce, after changes to the documents and the report scripts only, took 1414 s and gave the same values. The grid (`make crossings`) is not part of CI and took about 20 minutes on the same 8 cores.
 
 ## Design documents
 
