@@ -72,16 +72,21 @@ def config_text(points):
     return "\n".join(lines) + "\n"
 
 
+def spec_rows(paths=LIMITS):
+    """Every [[spec]] row of the configuration files, as the files give them."""
+    for path in paths:
+        with open(path, "rb") as handle:
+            yield from tomllib.load(handle).get("spec", [])
+
+
 def limits(paths=LIMITS):
     """Rows held at every corner, by figure: (row, min, max, unit)."""
     rows = []
-    for path in paths:
-        with open(path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                # mismatch rows need samples, which the grid leaves out
-                if row.get("stretch") or "samples" in row or "corners" in row and len(row["corners"]) < 5:
-                    continue
-                rows.append((row["name"], row["figure"], row.get("min"), row.get("max"), row.get("unit", "")))
+    for row in spec_rows(paths):
+        # mismatch rows need samples, which the grid leaves out
+        if row.get("stretch") or "samples" in row or "corners" in row and len(row["corners"]) < 5:
+            continue
+        rows.append((row["name"], row["figure"], row.get("min"), row.get("max"), row.get("unit", "")))
     return rows
 
 
@@ -187,7 +192,7 @@ def rst(head, rows):
     return "\n".join([rule, line(head), rule] + [line(row) for row in rows] + [rule])
 
 
-def bounds(low, high):
+def limit_text(low, high):
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
@@ -195,7 +200,7 @@ def bounds(low, high):
 
 def worst_table(worst):
     head = ["row", "figure", "limit", "worst point", "value", "margin", "points outside"]
-    rows = [[row, figure, f"{bounds(low, high)} {unit}", point, f"{value:.4g}",
+    rows = [[row, figure, f"{limit_text(low, high)} {unit}", point, f"{value:.4g}",
              f"{left:.1f} deg" if unit == "deg" else f"{left:.2f} %", str(count)]
             for row, figure, low, high, unit, point, value, left, count in worst]
     return rst(head, rows)

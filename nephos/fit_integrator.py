@@ -141,6 +141,7 @@ def fit_ac(frequency, gain, admittance, summing, impedance):
         raise FitError("the AC responses must be equal arrays of twenty points or more")
     if not all(np.all(np.isfinite(values)) and np.all(values != 0) for values in arrays):
         raise FitError("an AC response holds a zero or a non-finite value")
+    miller_over_ci = drawn_ratio(CELL.read_text())
     band = frequency <= FIT_TOP
     if frequency[0] > 100 or np.count_nonzero(band) < 20:
         raise FitError(f"the AC run must start at 100 Hz or lower and hold twenty points up to {FIT_TOP / 1e6:g} MHz")
@@ -171,7 +172,7 @@ def fit_ac(frequency, gain, admittance, summing, impedance):
         def parameters_of(logs):
             parameters = dict(zip(names, np.exp(logs)))
             if tied:
-                parameters["cc"] = drawn_ratio(CELL.read_text()) * parameters["ci"]
+                parameters["cc"] = miller_over_ci * parameters["ci"]
             return parameters
 
         def residual(logs):
@@ -181,7 +182,7 @@ def fit_ac(frequency, gain, admittance, summing, impedance):
         # The second stage's share of the gain has local minima, so the fit starts from a
         # few splits and keeps the best.
         result = None
-        for cc in [drawn_ratio(CELL.read_text()) * ci] if tied else STARTS_CC:
+        for cc in [miller_over_ci * ci] if tied else STARTS_CC:
             for gm2 in STARTS_GM2:
                 gm1 = 2 * np.pi * bandwidth * cc
                 start = {"rin": rin, "crin": 50e-15, "ri": ri, "ci": ci, "cm": 0.5e-12, "gm1": gm1,

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .crossings import margin
+from .crossings import LIMITS, limit_text, margin, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -61,14 +61,9 @@ def project_corners(path=ROOT / "signoff" / "nephos.toml"):
         return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
 
 
-def bounds(paths=(ROOT / "signoff" / "nephos.limits.toml", ROOT / "signoff" / "nephos.toml")):
+def bounds(paths=LIMITS):
     """Limits of each row: (min, max, unit)."""
-    found = {}
-    for path in paths:
-        with open(path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
-    return found
+    return {row["name"]: (row.get("min"), row.get("max"), row.get("unit", "")) for row in spec_rows(paths)}
 
 
 def worst(values, row, corners, limits):
@@ -99,12 +94,6 @@ def table(values, rows=ROWS, corners=CORNERS, extra=(), limits=None):
 SUMMARY = ["function_corners", "conversion_gain", "peaking_time", "nonlinearity", "noise", "undershoot",
            "baseline", "power", "stage_swing", "csa_stability", "dummy_stability", "integrator_stability",
            "bias_startup", "channel_startup", "model_agreement", "csa_open_loop_gain"]
-
-
-def limit_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
 def summary(values, limits, rows=ROWS, names=SUMMARY):
