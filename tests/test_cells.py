@@ -1,5 +1,6 @@
 """Tests of the typed-out cells."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -43,3 +44,21 @@ def test_testbenches_name_no_machine_path():
             assert not lines, deck
         else:
             assert lines == [".lib sky130.lib.spice tt"], deck
+
+
+def legs(text, prefix):
+    """(w, l) of each res_high_po instance whose name starts with prefix, in netlist order."""
+    found = re.findall(rf"(?m)^{prefix}\S* .*sky130_fd_pr__res_high_po w=([\d.]+) l=([\d.]+)", text)
+    return [(float(w), float(l)) for w, l in found]
+
+
+def test_divider_and_loop_copies_use_the_integrators_legs():
+    integrator = (ROOT / "cells" / "integrator.spice").read_text()
+    rin, ri = legs(integrator, "xrin"), legs(integrator, "xri[0-9t]")
+    assert len(rin) == 3 and len(ri) == 7
+    bias = (ROOT / "cells" / "csa_bias.spice").read_text()
+    for string in range(1, 5):
+        print(f"checking divider string {string}")
+        assert legs(bias, f"xrd{string}_")[-len(rin):] == rin
+        assert legs(bias, f"xrv{string}_") == ri
+    assert legs((ROOT / "benches" / "core_loop.spice").read_text(), "xrin") == rin
