@@ -2,15 +2,18 @@ Channel idle baseline
 .lib sky130.lib.spice tt
 .include cells/channel.spice
 
-* supply and reference
+* supply, mode pin and reference
 vsupply vdd 0 {vdd}
+.param fast=0
+vfastsource fastsource 0 {fast*vdd}
+rfast fastsource fast 1k
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
 * idle strip
 cdet in 0 10p
 
-xdut in out vref vdd 0 channel
+xdut in out vref fast vdd 0 channel
 cload out 0 2p
 
 .control

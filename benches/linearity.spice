@@ -2,8 +2,11 @@ Channel linearity from 0.4 to 20 fC
 .lib sky130.lib.spice tt
 .include cells/channel.spice
 
-* supply and reference
+* supply, mode pin and reference
 vsupply vdd 0 {vdd}
+.param fast=0
+vfastsource fastsource 0 {fast*vdd}
+rfast fastsource fast 1k
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
@@ -21,7 +24,7 @@ iq q 0 pwl(
 + 122u 0 122.002u 1.875u 122.008u 1.875u 122.010u 0
 + 142u 0 142.002u 2.5u 142.008u 2.5u 142.010u 0 )
 
-xdut in out vref vdd 0 channel
+xdut in out vref fast vdd 0 channel
 cload out 0 2p
 
 .control

@@ -2,8 +2,11 @@ Channel pulse response at 20 fC
 .lib sky130.lib.spice tt
 .include cells/channel.spice
 
-* supply and reference
+* supply, mode pin and reference
 vsupply vdd 0 {vdd}
+.param fast=0
+vfastsource fastsource 0 {fast*vdd}
+rfast fastsource fast 1k
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
@@ -12,7 +15,7 @@ cdet in 0 10p
 vq in q 0
 iq q 0 dc 0 pulse(0 2.5u 2u 2n 2n 6n 1)
 
-xdut in out vref vdd 0 channel
+xdut in out vref fast vdd 0 channel
 cload out 0 2p
 
 .control

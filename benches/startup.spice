@@ -4,6 +4,9 @@ Channel start-up from a supply ramp
 
 * supply ramps from zero in 1 ms, then steps by 1 mV at 1.6 ms
 vsupply vdd 0 pwl(0 0 1m {vdd} 1.6m {vdd} 1.6001m {vdd + 1m})
+.param fast=0
+vfastsource fastsource 0 pwl(0 0 1m {fast*vdd})
+rfast fastsource fast 1k
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
@@ -12,7 +15,7 @@ cdet in 0 10p
 vq in q 0
 iq q 0 dc 0 pulse(0 2.5u 1.55m 2n 2n 6n 1)
 
-xdut in out vref vdd 0 channel
+xdut in out vref fast vdd 0 channel
 cload out 0 2p
 
 .control

@@ -1,19 +1,22 @@
 * Readout channel
 .include csa_pz.spice
 
-.subckt channel in out vref vdd vss
+.subckt channel in out vref fast vdd vss
 
 * bias
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd vss bias
 
+* shaping-time select
+xmode fast fast_on fast_n vdd vss mode_buffer
+
 * charge amplifier, pole-zero and reference divider
-xcsa in csa pz ref1 vref ib_fe vdd vss csa_pz
+xcsa in csa pz ref1 vref fast_on fast_n ib_fe vdd vss csa_pz
 
 * shaper
-xint1 pz o1 ref1 ib_i1 vdd vss integrator
-xint2 o1 o2 vref ib_i2 vdd vss integrator
-xint3 o2 o3 vref ib_i3 vdd vss integrator
-xint4 o3 out vref ib_i4 vdd vss integrator
+xint1 pz o1 ref1 fast_on fast_n ib_i1 vdd vss integrator
+xint2 o1 o2 vref fast_on fast_n ib_i2 vdd vss integrator
+xint3 o2 o3 vref fast_on fast_n ib_i3 vdd vss integrator
+xint4 o3 out vref fast_on fast_n ib_i4 vdd vss integrator
 
 * wiring between blocks
 cw_in in vss 60f $ wire estimate, pad to input gate

@@ -1,7 +1,7 @@
 * csa_bias charge amplifier bias and reference divider
 * Typed out by make_csa_pz.py beside this file. Change the sizes there and rerun it.
 
-.subckt csa_bias ib xdf vdum ref1 vref pg vbn vcn vbpc vdd vss
+.subckt csa_bias ib xdf vdum ref1 vref fast fast_n pg vbn vcn vbpc vdd vss
 
 * bias reference
 * diode for the 5 uA from ib, L 2 as every PMOS mirror
@@ -175,6 +175,54 @@ xrv4_5 rv4_4 rv4_5 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xrv4_6 rv4_5 rv4_6 vss sky130_fd_pr__res_high_po w=2.85 l=130.43
 xrv4_h rv4_6 vref vss sky130_fd_pr__res_high_po w=2.85 l=70.55
 
+* fast twins of the divider
+* Each string gets the integrator's fast legs and switches, switched at ref1 as the
+* integrator's are at vm, so the divider keeps the chain's ratio in the fast mode.
+xrdf1_1 rd1_9 rdf1_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrdf1_h rdf1_1 rdf1s vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xsrdf1n rdf1s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsrdf1p rdf1s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrdf2_1 rd2_9 rdf2_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrdf2_h rdf2_1 rdf2s vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xsrdf2n rdf2s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsrdf2p rdf2s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrdf3_1 rd3_9 rdf3_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrdf3_h rdf3_1 rdf3s vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xsrdf3n rdf3s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsrdf3p rdf3s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrdf4_1 rd4_9 rdf4_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrdf4_h rdf4_1 rdf4s vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xsrdf4n rdf4s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsrdf4p rdf4s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrvf1_1 vref rvf1_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf1_2 rvf1_1 rvf1_2 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf1_3 rvf1_2 rvf1_3 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf1_4 rvf1_3 rvf1_4 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf1_h rvf1_4 rvf1s vss sky130_fd_pr__res_high_po w=2.85 l=77.4
+xsrvf1n rvf1s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xsrvf1p rvf1s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56
+xrvf2_1 vref rvf2_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf2_2 rvf2_1 rvf2_2 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf2_3 rvf2_2 rvf2_3 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf2_4 rvf2_3 rvf2_4 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf2_h rvf2_4 rvf2s vss sky130_fd_pr__res_high_po w=2.85 l=77.4
+xsrvf2n rvf2s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xsrvf2p rvf2s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56
+xrvf3_1 vref rvf3_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf3_2 rvf3_1 rvf3_2 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf3_3 rvf3_2 rvf3_3 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf3_4 rvf3_3 rvf3_4 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf3_h rvf3_4 rvf3s vss sky130_fd_pr__res_high_po w=2.85 l=77.4
+xsrvf3n rvf3s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xsrvf3p rvf3s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56
+xrvf4_1 vref rvf4_1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf4_2 rvf4_1 rvf4_2 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf4_3 rvf4_2 rvf4_3 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf4_4 rvf4_3 rvf4_4 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrvf4_h rvf4_4 rvf4s vss sky130_fd_pr__res_high_po w=2.85 l=77.4
+xsrvf4n rvf4s fast ref1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xsrvf4p rvf4s fast_n ref1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56
+
 * wire loads, with the routes to the drawn leaf
 cw_nb1 nb1 vss 1f $ wire estimate
 cw_nb2 nb2 vss 1f $ wire estimate
@@ -299,4 +347,32 @@ cw_rv4_3 rv4_3 vss 1f $ wire estimate
 cw_rv4_4 rv4_4 vss 1f $ wire estimate
 cw_rv4_5 rv4_5 vss 1f $ wire estimate
 cw_rv4_6 rv4_6 vss 1f $ wire estimate
+cw_rdf1_1 rdf1_1 vss 1f $ wire estimate
+cw_rdf1s rdf1s vss 1f $ wire estimate
+cw_rdf2_1 rdf2_1 vss 1f $ wire estimate
+cw_rdf2s rdf2s vss 1f $ wire estimate
+cw_rdf3_1 rdf3_1 vss 1f $ wire estimate
+cw_rdf3s rdf3s vss 1f $ wire estimate
+cw_rdf4_1 rdf4_1 vss 1f $ wire estimate
+cw_rdf4s rdf4s vss 1f $ wire estimate
+cw_rvf1_1 rvf1_1 vss 1f $ wire estimate
+cw_rvf1_2 rvf1_2 vss 1f $ wire estimate
+cw_rvf1_3 rvf1_3 vss 1f $ wire estimate
+cw_rvf1_4 rvf1_4 vss 1f $ wire estimate
+cw_rvf1s rvf1s vss 1f $ wire estimate
+cw_rvf2_1 rvf2_1 vss 1f $ wire estimate
+cw_rvf2_2 rvf2_2 vss 1f $ wire estimate
+cw_rvf2_3 rvf2_3 vss 1f $ wire estimate
+cw_rvf2_4 rvf2_4 vss 1f $ wire estimate
+cw_rvf2s rvf2s vss 1f $ wire estimate
+cw_rvf3_1 rvf3_1 vss 1f $ wire estimate
+cw_rvf3_2 rvf3_2 vss 1f $ wire estimate
+cw_rvf3_3 rvf3_3 vss 1f $ wire estimate
+cw_rvf3_4 rvf3_4 vss 1f $ wire estimate
+cw_rvf3s rvf3s vss 1f $ wire estimate
+cw_rvf4_1 rvf4_1 vss 1f $ wire estimate
+cw_rvf4_2 rvf4_2 vss 1f $ wire estimate
+cw_rvf4_3 rvf4_3 vss 1f $ wire estimate
+cw_rvf4_4 rvf4_4 vss 1f $ wire estimate
+cw_rvf4s rvf4s vss 1f $ wire estimate
 .ends csa_bias

@@ -1,6 +1,6 @@
 * Real-pole integrator
 
-.subckt integrator_core in oa o ref ib vdd vss
+.subckt integrator_core in oa o ref fast fast_n ib vdd vss
 
 * bias from the ib diode
 * five 1 uA fingers, L 4 for mirror accuracy
@@ -36,10 +36,24 @@ xm4 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=23.2 as=26.1 pd=1
 * output stage
 * finger density of xm4 at 18 uA, gm 0.22 mS
 xm6 oa y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-* 14 unit fingers, 18 uA, for the negative swing into the next Rin and its own Ri
+* 14 unit fingers, 13 uA at tt and 11 uA with high resistors, for the slow legs' negative swing
 xm7 oa nb vss vss sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-* Miller cap, 6.1 pF, sized with xrz for phase margin at ss_cold and ff_hot
-xcc y z sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* fast sink
+* The fast legs draw up to 23 uA on stage 3's negative swing, so 16 more unit fingers join
+* xm7 in the fast mode. The switch sits in the source, where nothing swings.
+xm7f oa nb sf vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+* 16 mV at 16 uA and ss_cold
+xsf sf fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Miller cap, 6.1 pF in two halves, sized with xrz for phase margin at ss_cold and ff_hot
+xcc y z sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
+xccs ccs z sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
+* The fast mode drops the second half, which doubles the gain-bandwidth for the halved tau.
+* y swings by millivolts, so its switch is a lone PMOS, about 0.6 kOhm at ss_cold.
+xsccp ccs fast y vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* In the fast mode both plates sit at z, so the half holds no charge and a return to the slow
+* mode only has to charge it to y.
+xsczn ccs fast z vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsczp ccs fast_n z vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 9.9 kOhm. The zero sits at 1/(Cc (Rz - 1/gm6)), and Rz and 1/gm6 move in
 * opposite directions over the corners, so this value balances ss_cold against ff_hot.
 xrz z oa vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -64,6 +78,37 @@ xritrim ri6 o vss sky130_fd_pr__res_high_po w=2.85 l=70.55
 * 3.76 pF, tau = Ri*Ci = 0.370 us with Ri 98.2 kOhm, which centres the grid's peaking times in the window
 xci vm o sky130_fd_pr__cap_mim_m3_1 w=43.23 l=43.23
 
+* fast input legs, two of 11.0 kOhm, Rin 45 to 14.8 kOhm
+* Cpz*(Rpz||(Rin + the follower's 2 kOhm)) falls to 0.171 us with them.
+* Every fast switch meets vm, the virtual ground, so no switch sees the signal.
+xrinf1 in rinf1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrinf2 rinf1 rinfs vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+* lvt pair, for a low resistance at vm 0.85 V, ss, -20 C and 1.7 V
+xsrinn rinfs fast vm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsrinp rinfs fast_n vm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* fast feedback legs, four legs and a trim leg, Ri 98.2 to 34.5 kOhm, g = 2.33
+* g is 7% above the slow mode's, because the follower's 2 kOhm is a larger share of the fast Rin
+* and the opamps take more of the shorter pulse.
+xrif1 o rif1 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrif2 rif1 rif2 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrif3 rif2 rif3 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xrif4 rif3 rif4 vss sky130_fd_pr__res_high_po w=2.85 l=95.6
+xriftrim rif4 rifs vss sky130_fd_pr__res_high_po w=2.85 l=77.4
+* half the Rin switch, so both switches add about the same share to their legs
+xsrifn rifs fast vm vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xsrifp rifs fast_n vm vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56
+
+* fast integrating capacitor, 1.44 pF, Ci 5.2 pF and tau 0.179 us with the fast Ri
+xcif cif o sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
+* Ron times the capacitor stays under tau/100 of the fast mode at ss_cold
+xscifn cif fast vm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscifp cif fast_n vm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* In the slow mode both plates sit at o, so no signal reaches ref through the capacitor, and
+* the free plate waits at the idle level of vm (o idles at vref, as vm does in cells 2 to 4).
+xscihn cif fast_n o vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscihp cif fast o vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 * wire loads
 cw_vm vm vss 10f  $ wire estimate
 cw_tail tail vss 8f  $ wire estimate
@@ -82,9 +127,21 @@ cw_ri3 ri3 vss 2f  $ wire estimate
 cw_ri4 ri4 vss 2f  $ wire estimate
 cw_ri5 ri5 vss 2f  $ wire estimate
 cw_ri6 ri6 vss 2f  $ wire estimate
+cw_sf sf vss 3f  $ wire estimate
+cw_rinf1 rinf1 vss 2f  $ wire estimate
+cw_rinfs rinfs vss 3f  $ wire estimate
+cw_rif1 rif1 vss 2f  $ wire estimate
+cw_rif2 rif2 vss 2f  $ wire estimate
+cw_rif3 rif3 vss 2f  $ wire estimate
+cw_rif4 rif4 vss 2f  $ wire estimate
+cw_rifs rifs vss 3f  $ wire estimate
+cw_cif cif vss 5f  $ wire estimate
+cw_ccs ccs vss 5f  $ wire estimate
+cw_fast fast vss 10f  $ wire estimate
+cw_fast_n fast_n vss 10f  $ wire estimate
 
 .ends integrator_core
 
-.subckt integrator in out ref ib vdd vss
-xcore in out out ref ib vdd vss integrator_core
+.subckt integrator in out ref fast fast_n ib vdd vss
+xcore in out out ref fast fast_n ib vdd vss integrator_core
 .ends integrator

@@ -30,6 +30,8 @@ P = dict(
     filter_legs=10, cfil=99.85,
     rin_legs=3, ri_legs=6, strings=4,
     wide=2.85, wide_leg=130.43, trim=70.55,
+    fast_rin_legs=2, fast_ri_legs=4, fast_leg=95.6, fast_trim=77.4,
+    switch_rin_n=(10, 0.15, 2), switch_rin_p=(20, 0.35, 4), switch_ri_n=(4.6, 0.15, 1), switch_ri_p=(9.2, 0.35, 2),
     gate_legs=20, cgate=5.0,
 )
 folder = Path(__file__).parent
@@ -147,7 +149,7 @@ write("csa_core.spice", core)
 # schematic leaf: bias network and reference divider, with wire loads
 bias = ["* csa_bias charge amplifier bias and reference divider",
         "* Typed out by make_csa_pz.py beside this file. Change the sizes there and rerun it.", "",
-        ".subckt csa_bias ib xdf vdum ref1 vref pg vbn vcn vbpc vdd vss", ""]
+        ".subckt csa_bias ib xdf vdum ref1 vref fast fast_n pg vbn vcn vbpc vdd vss", ""]
 add = bias.extend
 
 add(["* bias reference"])
@@ -211,6 +213,26 @@ for k in range(count):
     rows, inner = string(f"rv{k + 1}", "ref1", "vref", ri_legs)
     bias.extend(rows)
     wire_nodes += inner
+add([""])
+
+fast_rin = [(P["fast_rin_legs"], P["wide"], P["fast_leg"])]
+fast_ri = [(P["fast_ri_legs"], P["wide"], P["fast_leg"]), (1, P["wide"], P["fast_trim"])]
+add(["* fast twins of the divider",
+     "* Each string gets the integrator's fast legs and switches, switched at ref1 as the",
+     "* integrator's are at vm, so the divider keeps the chain's ratio in the fast mode."])
+for k in range(count):
+    tap = f"rd{k + 1}_{int(P['rpz_legs']) + 1}"
+    rows, inner = string(f"rdf{k + 1}", tap, f"rdf{k + 1}s", fast_rin)
+    rows += [mos(f"xsrdf{k + 1}n", f"rdf{k + 1}s", "fast", "ref1", "vss", "nfet_01v8_lvt", *P["switch_rin_n"]),
+             mos(f"xsrdf{k + 1}p", f"rdf{k + 1}s", "fast_n", "ref1", "vdd", "pfet_01v8_lvt", *P["switch_rin_p"])]
+    bias.extend(rows)
+    wire_nodes += inner + [f"rdf{k + 1}s"]
+for k in range(count):
+    rows, inner = string(f"rvf{k + 1}", "vref", f"rvf{k + 1}s", fast_ri)
+    rows += [mos(f"xsrvf{k + 1}n", f"rvf{k + 1}s", "fast", "ref1", "vss", "nfet_01v8_lvt", *P["switch_ri_n"]),
+             mos(f"xsrvf{k + 1}p", f"rvf{k + 1}s", "fast_n", "ref1", "vdd", "pfet_01v8_lvt", *P["switch_ri_p"])]
+    bias.extend(rows)
+    wire_nodes += inner + [f"rvf{k + 1}s"]
 add([""])
 
 add(["* wire loads, with the routes to the drawn leaf"])

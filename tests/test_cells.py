@@ -54,11 +54,16 @@ def legs(text, prefix):
 
 def test_divider_and_loop_copies_use_the_integrators_legs():
     integrator = (ROOT / "cells" / "integrator.spice").read_text()
-    rin, ri = legs(integrator, "xrin"), legs(integrator, "xri[0-9t]")
+    rin, ri = legs(integrator, "xrin[0-9]"), legs(integrator, "xri[0-9t]")
+    fast_rin, fast_ri = legs(integrator, "xrinf"), legs(integrator, "xrif")
     assert len(rin) == 3 and len(ri) == 7
+    assert len(fast_rin) == 2 and len(fast_ri) == 5
     bias = (ROOT / "cells" / "csa_bias.spice").read_text()
     for string in range(1, 5):
         print(f"checking divider string {string}")
         assert legs(bias, f"xrd{string}_")[-len(rin):] == rin
         assert legs(bias, f"xrv{string}_") == ri
+        assert legs(bias, f"xrdf{string}_") == fast_rin
+        # the divider's twin runs from vref towards ref1, the integrator's from o towards vm
+        assert legs(bias, f"xrvf{string}_") == fast_ri
     assert legs((ROOT / "benches" / "core_loop.spice").read_text(), "xrin") == rin

@@ -2,8 +2,11 @@ Channel linearity from 0.4 to 50 fC
 .lib sky130.lib.spice tt
 .include cells/channel.spice
 
-* supply and reference
+* supply, mode pin and reference
 vsupply vdd 0 {vdd}
+.param fast=0
+vfastsource fastsource 0 {fast*vdd}
+rfast fastsource fast 1k
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
@@ -32,7 +35,7 @@ iq q 0 pwl(
 + 322u 0 322.002u 5.625u 322.008u 5.625u 322.010u 0
 + 342u 0 342.002u 6.25u 342.008u 6.25u 342.010u 0 )
 
-xdut in out vref vdd 0 channel
+xdut in out vref fast vdd 0 channel
 cload out 0 2p
 
 .control

@@ -2,8 +2,11 @@ Channel recovery after 200 fC
 .lib sky130.lib.spice tt
 .include cells/channel.spice
 
-* supply and reference
+* supply, mode pin and reference
 vsupply vdd 0 {vdd}
+.param fast=0
+vfastsource fastsource 0 {fast*vdd}
+rfast fastsource fast 1k
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
@@ -25,7 +28,7 @@ iq q 0 pwl(
 + 502u 0 502.002u 25u 502.008u 25u 502.010u 0
 + 542u 0 542.002u 2.5u 542.008u 2.5u 542.010u 0 )
 
-xdut in out vref vdd 0 channel
+xdut in out vref fast vdd 0 channel
 cload out 0 2p
 
 .control
