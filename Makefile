@@ -2,11 +2,13 @@
 
 CONFIG := signoff/nephos.toml
 CORNER ?= tt
+FAST ?= 0
 VIEW ?= extracted
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV)/bin):$(PATH)
-BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup
+BENCHES := pulse linearity noise baseline power csa_loop dummy_loop integrator_loop startup switches mode_change
+AT := $(if $(filter 1,$(FAST)),--at fast=1)
 
 .PHONY: venv layout layout-plot extract gmid test signoff noise-breakdown plots oppoint baseline-long crossings crossings-config spread model model-bench model-sweep datasheet-runs datasheet-plots clean $(BENCHES)
 
@@ -35,9 +37,9 @@ gmid: venv
 test: venv
 	$(PYTHON) -m pytest tests
 
-# one testbench at one corner, e.g. make pulse CORNER=ss_hot
+# one testbench at one corner, e.g. make pulse CORNER=ss_hot FAST=1
 $(BENCHES): venv layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
 # operating point of every charge amplifier device at CORNER, on the schematic; without
 # CORNER, the folding sink's and cascode's VDS less VDSAT at the grid's extreme points
@@ -67,26 +69,27 @@ build/model/%.osdi: model/%.va
 
 # model testbench at one corner: block runs, fits, model against transistors
 model-bench: venv layout
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
 
 # 64-charge model sweep at one corner, its table and plot into build/model. A missed
 # row still leaves the sweep to tabulate, and a failed run leaves no table, which fails.
 model-sweep: venv layout
-	-signoff sim $(CONFIG) model --corner $(CORNER)
-	$(PYTHON) -m nephos.model_sweep --corner $(CORNER)
+	-signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
+	$(PYTHON) -m nephos.model_sweep --corner $(CORNER) $(if $(filter 1,$(FAST)),--fast)
 
 # datasheet runs at tt and ss_hot (benches/datasheet.toml), then start-up and power at tt
 DATASHEET_BENCHES := enc_cdet recovery leakage range
 datasheet-runs: venv layout
 	for bench in $(DATASHEET_BENCHES); do signoff sim benches/datasheet.toml $$bench --corner tt,ss_hot -j 2 || exit 1; done
+	signoff sim benches/datasheet.toml enc_cdet --corner tt,ss_hot --at fast=1 -j 2 --out build/signoff/datasheet.sim.enc_cdet_fast
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) power --corner tt
 	$(PYTHON) -m nephos.datasheet table --output build/datasheet/figures.md
 
-# datasheet plots into doc: ENC against capacitance, noise by source, model linearity at tt
+# datasheet plots into doc: ENC against capacitance in both modes, noise by source, model linearity at tt
 datasheet-plots: venv
 	$(MAKE) noise-breakdown CORNER=ss_hot
-	$(PYTHON) -m nephos.datasheet enc_plot
+	$(PYTHON) -m nephos.datasheet enc_plot --fast-runs build/signoff/datasheet.sim.enc_cdet_fast/spec/enc_cdet
 	$(PYTHON) -m nephos.datasheet noise_plot
 	$(PYTHON) -m nephos.model_sweep --corner tt --plot doc/model_linearity.png
 

@@ -25,7 +25,14 @@ set wr_vecnames
 
 * run the pulse
 save vq#branch csa o1 o2 o3 out xdut.csa xdut.o1 xdut.o2 xdut.o3
+save @m.xdut.xint1.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint1.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xcore.xm7f.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xint2.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint2.xcore.xm7f.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xint3.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint3.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint3.xcore.xm7f.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xint4.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint4.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint4.xcore.xm7f.msky130_fd_pr__nfet_01v8[id]
 tran 2n 32u 0 10n
 wrdata pulse.txt i(vq) v(xdut.csa) v(xdut.o1) v(xdut.o2) v(xdut.o3) v(out)
+
+* write the output stages' currents, PMOS source and the two NMOS sinks of each integrator
+wrdata sink.txt i(vq) @m.xdut.xint1.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint1.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xcore.xm7f.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint2.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint2.xcore.xm7f.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint3.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint3.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint3.xcore.xm7f.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint4.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint4.xcore.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint4.xcore.xm7f.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

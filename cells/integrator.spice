@@ -48,8 +48,9 @@ xsf sf fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=2
 xcc y z sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
 xccs ccs z sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
 * The fast mode drops the second half, which doubles the gain-bandwidth for the halved tau.
-* y swings by millivolts, so its switch is a lone PMOS, about 0.6 kOhm at ss_cold.
-xsccp ccs fast y vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* y swings by millivolts and idles near 1.1 V at ss_cold, so its switch is a lone lvt PMOS with
+* its gate at ground, sized for Ron times the half's 3.4 pF under tau/100 of the slow mode.
+xsccp ccs fast y vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * In the fast mode both plates sit at z, so the half holds no charge and a return to the slow
 * mode only has to charge it to y.
 xsczn ccs fast z vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,8 +103,8 @@ xsrifp rifs fast_n vm vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334
 * fast integrating capacitor, 1.44 pF, Ci 5.2 pF and tau 0.179 us with the fast Ri
 xcif cif o sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
 * Ron times the capacitor stays under tau/100 of the fast mode at ss_cold
-xscifn cif fast vm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xscifp cif fast_n vm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xscifn cif fast vm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xscifp cif fast_n vm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * In the slow mode both plates sit at o, so no signal reaches ref through the capacitor, and
 * the free plate waits at the idle level of vm (o idles at vref, as vm does in cells 2 to 4).
 xscihn cif fast_n o vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,13 +9,41 @@ supplies and both temperatures, 100 points in all. A point is named by those fou
 choices, so ``ss_low_cold_1v9`` is ss transistors with low resistors and MIM at
 -20 C and 1.9 V.
 
+Every point is run in both shaping modes. The slow mode (fast pin low) is the
+specification's 2 us peaking time, and the fast mode (fast pin high) peaks at
+about 1 us. Each mode has its own rows in the sign-off, and a row carrying
+``at = {fast = 1}`` is a fast row. A slow row is judged on slow-mode figures only
+and a fast row on fast-mode figures only.
+
+Running the grid
+----------------
+
 ``make crossings`` writes benches/crossings.toml from the axes in
-nephos/crossings.py and runs the pulse, noise, baseline, csa_loop, dummy_loop,
-integrator_loop and startup testbenches at every point through ``signoff sim``,
-with the drawn core as extracted. The baseline is taken without mismatch, so its
-column is the nominal offset and no row is judged on it. The target writes the
-three tables below, and it fails when its count of points outside a row differs
-from the count that the sign-off prints. The grid is not part of CI.
+nephos/crossings.py. That file includes signoff/nephos.toml, so it carries the
+sign-off's rows of both modes, and a grid point that is also a corner of the
+sign-off must agree with it. The target then runs the pulse, noise, baseline,
+csa_loop, dummy_loop, integrator_loop and startup testbenches at every point
+through ``signoff sim``, with the drawn core as extracted, in two calls:
+
+- The first call runs every testbench in the slow mode and, for the testbenches
+  that a fast row reads (pulse, noise and integrator_loop), in the fast mode too.
+  The sign-off judges each row here in its own mode.
+- The second call runs the remaining testbenches with ``--at fast=1``, so that
+  the fast mode's grid has every column. Its verdicts are on fast-mode figures of
+  slow rows and are not used.
+
+The baseline is taken without mismatch, so its column is the nominal offset and
+no row is judged on it. The target writes the tables below for each mode, and it
+fails when its count of points outside a row differs from the count that the
+sign-off prints for that row in its own mode. The sink margin column appears once
+the pulse testbench prints ``sink_margin_pct``, and until then its rows are
+listed as not printed yet. The grid is not part of CI.
+
+To try a change on a few points, give the points and another document, so that
+the committed tables stay as they are::
+
+    build/venv/bin/python -m nephos.crossings --points ss_low_cold_1v9,ff_high_hot_1v7 \
+        -j 2 --out build/crossings_subset --document build/crossings_subset.rst
 
 Worst points
 ------------
@@ -23,6 +51,9 @@ Worst points
 The margin is the distance to the nearer limit, in % of that limit, or in degrees
 for a phase margin. A row held at typical only, a stretch row and the mismatch
 rows are not listed.
+
+Slow mode
+~~~~~~~~~
 
 .. begin worst extracted
 
@@ -58,11 +89,26 @@ and for the 46 Cpz units of the drawn core, and that was not tried. The CSA
 open-loop gain row stays open with its three recorded attempts
 (signoff/pending).
 
+Fast mode
+~~~~~~~~~
+
+.. begin worst fast extracted
+
+The fast mode has not been run over the grid yet.
+
+.. end worst fast extracted
+
 Thin points
 -----------
 
 Each grid point where a row comes within 2% of its limit (3 degrees for a phase
-margin) must be a corner of the sign-off, so that CI judges the row there.
+margin) must be a corner of the sign-off, so that CI judges the row there. The
+sign-off runs its fast rows at every one of its corners, so a corner covers a
+thin point of either mode. The tables give the corner of signoff/nephos.toml or
+of its includes that matches each point.
+
+Slow mode
+~~~~~~~~~
 
 .. begin thin extracted
 
@@ -80,6 +126,15 @@ Open rows of signoff/pending, not counted here: csa_open_loop_gain.
 
 .. end thin extracted
 
+Fast mode
+~~~~~~~~~
+
+.. begin thin fast extracted
+
+The fast mode has not been run over the grid yet.
+
+.. end thin fast extracted
+
 Peaking-time spread
 -------------------
 
@@ -93,6 +148,13 @@ is given from the kit's model. The integrators' Rin and Ri are drawn 2.85 um wid
 for that reason, and their NMOS mirror is L 4 um so that the opamps' delay moves
 less with the supply (note ``channel-peaking-spread``, which also records the
 attempts).
+
+``make spread`` gives the same terms for the fast mode at its own ends, against
+its own window of 0.7 to 1.3 us. The shortest and longest fast-mode peaking times
+were found at the same two points as in the slow mode.
+
+Slow mode
+~~~~~~~~~
 
 .. begin spread extracted
 
@@ -114,8 +176,20 @@ res_high_po width offset at w 2.85 um (Rin, Ri, divider, bias resistor), kit for
 
 .. end spread extracted
 
+Fast mode
+~~~~~~~~~
+
+.. begin spread fast extracted
+
+The fast mode's spread has not been run yet.
+
+.. end spread fast extracted
+
 Grid
 ----
+
+Slow mode
+~~~~~~~~~
 
 .. begin grid extracted
 
@@ -225,3 +299,12 @@ fs_rhigh_clow_hot_1v9  441.8     22.09        1.997        0.00           441.8 
 ====================== ========= ============ ============ ============== ========== ======== ============= ============ =========== ============== =============== ============= ========= =========== ==================
 
 .. end grid extracted
+
+Fast mode
+~~~~~~~~~
+
+.. begin grid fast extracted
+
+The fast mode has not been run over the grid yet.
+
+.. end grid fast extracted

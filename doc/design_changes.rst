@@ -224,6 +224,74 @@ channel, where the divider's 15.6 kOhm lets ``ref1`` move by about 2 mV on the
 edge. The block fit of the CSA runs with the real first integrator and ``ref1``,
 and the channel comparison includes the difference.
 
+Shaping-time select
+-------------------
+
+The ``fast`` pin selects a second shaping time of about 1 us. The plan's
+switching point is kept: Rpz, Cpz and the drawn core are the same in both
+modes, and every switch of the shaper meets an integrator's virtual ground
+``vm``, where nothing swings. The values differ from the plan's because the
+opamps take a larger share of the shorter pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - element, each integrator
+     - slow
+     - fast
+     - how it is switched
+   * - Rin
+     - 45 kOhm
+     - 14.8 kOhm
+     - two 11.0 kOhm legs in parallel, one transmission gate at ``vm``
+   * - Ri
+     - 98.2 kOhm
+     - 34.5 kOhm
+     - four legs and a trim leg in parallel, one transmission gate at ``vm``
+   * - Ci
+     - 3.76 pF
+     - 5.2 pF
+     - 1.44 pF joined at ``vm``, its free plate shorted to ``o`` in the slow mode
+   * - Miller capacitor
+     - 6.1 pF
+     - 3.05 pF
+     - one half parked with both plates at ``z``, its switch at ``y``
+   * - output sink
+     - 14 units
+     - 30 units
+     - 16 more units, switched in their source
+   * - g and tau
+     - 2.183 and 0.370 us
+     - 2.33 and 0.179 us
+     -
+
+The plan's fast legs (19 and 42 kOhm, g kept) gave too little gain and too
+long a peak. With the slow Miller capacitor in both modes the opamps cross at 4
+to 7 MHz, close enough to 1/(2 pi tau) of the fast mode that each stage peaks
+about 8% below its ideal ratio, and the fixed part of the peaking time stays at
+about 0.41 us. Half of the Miller capacitor is therefore dropped in the fast
+mode, and g and tau were set again from the simulated fast pulse: g = 2.33 and
+tau = 0.179 us give 19.8 mV/fC and 0.945 us at tt (note
+``integrator-fast-bandwidth``). The fast tau is 0.48 of the slow one, as the
+review's case F1 expected.
+
+The output stage stays class A. The fast legs load stage 3 with about
+11 kOhm, so its negative swing at 20 fC asks up to 19 uA of the sink at tt,
+more than the slow sink's 14.7 uA. A second sink of 16 units joins in the fast
+mode, and its switch sits in the source. The pulse testbench prints each
+stage's sink current and its largest negative demand, and the rows
+sink_margin and sink_margin_fast hold 20% over it in both modes.
+
+The reference divider's strings get the same fast legs and switches as the
+integrator, switched at ``ref1``, so the divider's ratio equals the chain's in
+both modes. The fast Ci's free plate was first parked at the reference, which
+put a differentiated copy of ``o1`` into ``ref1`` in the slow mode (note
+``integrator-fast-ci-parking``), so it is now shorted to ``o``.
+
+The pin is buffered once per channel by the mode_buffer cell, two inverters
+that give ``fast_on`` and ``fast_n`` to the four integrators and the divider.
+
 Budgets as simulated
 --------------------
 

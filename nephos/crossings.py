@@ -5,9 +5,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from datetime import date
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches" / "crossings.toml"
@@ -15,6 +17,10 @@ LIMITS = [ROOT / "signoff" / "nephos.limits.toml", ROOT / "signoff" / "nephos.to
 SIGNOFF = ROOT / "signoff" / "nephos.toml"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 BENCHES = ["pulse", "noise", "baseline", "csa_loop", "dummy_loop", "integrator_loop", "startup"]
+MODES = ("slow", "fast")
+
+# run once, because the testbench itself toggles the mode
+ONCE = ["mode_change"]
 
 # grid axes
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -27,20 +33,41 @@ SUPPLIES = [1.7, 1.9]
 COLUMNS = [
     ("pulse", "peak_mv", "peak (mV)", 1), ("pulse", "gain_mv_per_fc", "gain (mV/fC)", 2),
     ("pulse", "peaking_us", "peaking (us)", 3), ("pulse", "undershoot_pct", "undershoot (%)", 2),
-    ("pulse", "max_stage_swing_mv", "swing (mV)", 1), ("noise", "enc_e", "ENC (e-)", 1),
+    ("pulse", "max_stage_swing_mv", "swing (mV)", 1), ("pulse", "sink_margin_pct", "sink margin (%)", 1),
+    ("noise", "enc_e", "ENC (e-)", 1),
     ("baseline", "offset_mv", "baseline (mV)", 1), ("csa_loop", "phase_margin_deg", "CSA PM (deg)", 1),
     ("csa_loop", "loop_gain_csa_db", "CSA A0 (dB)", 1), ("dummy_loop", "phase_margin_deg", "dummy PM (deg)", 1),
     ("csa_loop", "cdet_min_pf", "least Cdet (pF)", 1), ("integrator_loop", "phase_margin_deg", "int. PM (deg)", 1),
     ("startup", "bias_ua", "bias (uA)", 2),
-    ("startup", "settle_us", "settle (us)", 0),
+    ("startup", "settle_us", "settle (us)", 0), ("mode_change", "settle_4mv_us", "mode change (us)", 1),
 ]
-FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) .* at (\w+)(; (\d+) values from [^\s,]+ to [^\s,]+(, (\d+) outside)?)?")
+
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[^\s:]+)*): (.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) .* at (\w+)((?: \w+=[^\s;,]+)*)"
+                 r"(; (\d+) values from [^\s,]+ to [^\s,]+(, (\d+) outside)?)?")
+UNMEASURED = re.compile(r"^row (\w+), not measured")
 THIN_PERCENT, THIN_DEGREES = 2.0, 3.0
 
 
 class CrossingError(Exception):
     pass
+
+
+class Row(NamedTuple):
+    name: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+    mode: str = "slow"
+
+
+class Worst(NamedTuple):
+    row: Row
+    point: str | None
+    value: float | None
+    left: float | None
+    count: int | None
 
 
 def grid():
@@ -60,9 +87,12 @@ def grid():
 
 
 def config_text(points):
+    # The sign-off refuses a grid point that redefines one of its corners differently,
+    # so the project corners among the points stay in step with signoff/nephos.toml.
     lines = ["# Grid of the specification's ranges, run by make crossings and never by CI.",
              "# Typed out by nephos/crossings.py (make crossings-config); change the axes there.",
-             'include = ["signoff/nephos.limits.toml", "benches/channel.toml"]']
+             "# The sign-off's rows of both modes come with the include.",
+             'include = ["signoff/nephos.toml"]']
     for point in points:
         lines += ["", "[[corner]]", f'name = "{point["name"]}"', f'process = "{point["process"]}"',
                   f"vdd = {point['vdd']}", f"temp = {point['temp']}"]
@@ -72,6 +102,23 @@ def config_text(points):
     return "\n".join(lines) + "\n"
 
 
+def configuration(path=SIGNOFF, seen=None):
+    """Tables of a configuration file and of every file it includes, includes first."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such configuration")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    tables = []
+    for name in table.get("include", []):
+        tables += configuration(ROOT / name, seen)
+    return tables + [table]
+
+
 def spec_rows(paths=LIMITS):
     """Every [[spec]] row of the configuration files, as the files give them."""
     for path in paths:
@@ -79,15 +126,34 @@ def spec_rows(paths=LIMITS):
             yield from tomllib.load(handle).get("spec", [])
 
 
+def row_mode(at):
+    """The mode that a row's at selects: slow without one, fast for fast = 1."""
+    if not at:
+        return "slow"
+    if set(at) != {"fast"} or isinstance(at["fast"], bool) or at["fast"] not in (0, 1):
+        raise CrossingError(f"the grid runs the slow and the fast mode only, not at = {at}")
+    return MODES[int(at["fast"])]
+
+
 def limits(paths=LIMITS):
-    """Rows held at every corner, by figure: (row, min, max, unit)."""
+    """Rows of the grid's testbenches held at every corner, each with its mode."""
     rows = []
     for row in spec_rows(paths):
+        if row["figure"].split(".")[0] not in BENCHES + ONCE:
+            continue
         # mismatch rows need samples, which the grid leaves out
         if row.get("stretch") or "samples" in row or "corners" in row and len(row["corners"]) < 5:
             continue
-        rows.append((row["name"], row["figure"], row.get("min"), row.get("max"), row.get("unit", "")))
+        rows.append(Row(row["name"], row["figure"], row.get("min"), row.get("max"), row.get("unit", ""),
+                        row_mode(row.get("at"))))
     return rows
+
+
+def fast_benches(paths=LIMITS):
+    """Testbenches that the sign-off runs in the fast mode for a row of its own."""
+    return sorted({row["figure"].split(".")[0] for row in spec_rows(paths)
+                   if row["figure"].split(".")[0] in BENCHES and "samples" not in row
+                   and row_mode(row.get("at")) == "fast"})
 
 
 def margin(value, low, high, unit):
@@ -104,58 +170,100 @@ def thin(value, unit):
     return value < (THIN_DEGREES if unit == "deg" else THIN_PERCENT)
 
 
+def run_mode(words):
+    """The mode of a run from the parameters printed after its corner."""
+    settings = dict(word.split("=", 1) for word in words.split())
+    if not settings:
+        return "slow"
+    try:
+        fast = float(settings.pop("fast", "nan"))
+    except ValueError:
+        fast = float("nan")
+    if settings or fast not in (0.0, 1.0):
+        raise CrossingError(f"a run at{words} is neither mode")
+    return MODES[int(fast)]
+
+
 def parse(text):
-    """Figures by bench and point, and the sign-off's count of points outside each row."""
+    """Figures by mode, bench and point, and the sign-off's verdict on each row: (mode, points outside)."""
     figures, outside = {}, {}
     for line in text.splitlines():
-        match = ROW.match(line)
-        if match:
-            outside[match[1]] = int(match[8] or 0) if match[5] else int(match[2] == "missed")
+        if line.startswith("row "):
+            match = ROW.match(line)
+            if match:
+                count = int(match[9] or 0) if match[6] else int(match[2] == "missed")
+                outside[match[1]] = (run_mode(match[5]), count)
+            elif UNMEASURED.match(line):
+                outside[UNMEASURED.match(line)[1]] = (None, None)
+            else:
+                raise CrossingError(f"unreadable verdict: {line[:200]}")
             continue
         match = FIGURES.match(line)
-        if match and match[1] in BENCHES:
+        if match and match[1] in BENCHES + ONCE:
             values = {}
-            for item in match[3].split(", "):
+            for item in match[4].split(", "):
                 name, _, value = item.partition("=")
                 if not re.fullmatch(r"-?[\d.]+(e[-+]?\d+)?", value):
                     raise CrossingError(f"{match[1]} at {match[2]}: unreadable figure {item!r}")
                 values[name] = float(value)
-            figures.setdefault(match[1], {})[match[2]] = values
+            found = figures.setdefault(run_mode(match[3]), {}).setdefault(match[1], {})
+            if match[2] in found:
+                raise CrossingError(f"{match[1]} at {match[2]}{match[3]} printed twice")
+            found[match[2]] = values
     if not figures:
         raise CrossingError("the run printed no figures")
     return figures, outside
 
 
+def merge(*parts):
+    """Figures of several runs in one table; a bench run twice at a point in one mode fails."""
+    merged = {}
+    for part in parts:
+        for mode, benches in part.items():
+            for bench, points in benches.items():
+                found = merged.setdefault(mode, {}).setdefault(bench, {})
+                for point, values in points.items():
+                    if point in found:
+                        raise CrossingError(f"{bench} at {point} in the {mode} mode came from two runs")
+                    found[point] = values
+    return merged
+
+
 def judge(figures, names, rows):
-    """Margins of every row at every point, and the worst point of each row."""
-    margins, worst = {}, []
-    for row, figure, low, high, unit in rows:
-        bench, name = figure.split(".")
-        if bench not in BENCHES:
+    """Margins of every row at every point, by mode, and the worst point of each row."""
+    margins, worst = {mode: {point: {} for point in names} for mode in MODES}, []
+    for row in rows:
+        row = Row(*row)
+        bench, name = row.figure.split(".")
+        if bench not in BENCHES + ONCE:
             continue
+        printed = figures.get(row.mode, {}).get(bench, {})
         found = []
         for point in names:
-            value = figures.get(bench, {}).get(point, {}).get(name)
+            value = printed.get(point, {}).get(name)
             if value is None:
-                raise CrossingError(f"{figure} has no figure at {point}")
-            left = margin(value, low, high, unit)
-            margins.setdefault(point, {})[row] = (value, left, unit)
+                raise CrossingError(f"{row.figure} has no figure at {point} in the {row.mode} mode")
+            left = margin(value, row.low, row.high, row.unit)
+            margins[row.mode][point][row.name] = (value, left, row.unit)
             found.append((left, point, value))
         left, point, value = min(found)
-        worst.append((row, figure, low, high, unit, point, value, left, sum(1 for item in found if item[0] < 0)))
+        worst.append(Worst(row, point, value, left, sum(1 for item in found if item[0] < 0)))
     return margins, worst
 
 
 def check_counts(worst, outside):
-    """The points found outside each locked row must agree with the sign-off's own count."""
-    locked = {row[0] for row in limits(LIMITS[:1])}
-    for row, _, _, _, _, point, _, _, count in worst:
-        if row not in locked:
-            continue
-        if row not in outside:
-            raise CrossingError(f"the sign-off printed no verdict for row {row}")
-        if outside[row] != count:
-            raise CrossingError(f"row {row}: {count} points outside here, {outside[row]} by the sign-off")
+    """The points found outside each row must agree with the sign-off's own count, in the row's mode."""
+    for entry in worst:
+        name = entry.row.name
+        if name not in outside:
+            raise CrossingError(f"the sign-off printed no verdict for row {name}")
+        mode, count = outside[name]
+        if count is None:
+            raise CrossingError(f"row {name}: not measured by the sign-off")
+        if mode != entry.row.mode:
+            raise CrossingError(f"row {name}: judged in the {mode} mode by the sign-off, {entry.row.mode} here")
+        if count != entry.count:
+            raise CrossingError(f"row {name}: {entry.count} points outside here, {count} by the sign-off")
 
 
 def same_point(corner, point):
@@ -169,18 +277,29 @@ def open_rows(path=ROOT / "signoff" / "pending"):
     return {match[1] for match in re.finditer(r"(?m)^nephos:spec:(\w+)\s", path.read_text())}
 
 
-def thin_points(margins, points, skipped=frozenset()):
-    """Grid points where a row comes within its thin margin, and whether the sign-off runs each."""
-    corners = []
-    for path in LIMITS:
-        with open(path, "rb") as handle:
-            corners += tomllib.load(handle).get("corner", [])
+def signoff_corners(path=SIGNOFF):
+    return [corner for table in configuration(path) for corner in table.get("corner", [])]
+
+
+def row_corners(paths=LIMITS):
+    """The corners that each row with a list of its own is judged at."""
+    return {row["name"]: set(row["corners"]) for row in spec_rows(paths) if "corners" in row}
+
+
+def thin_points(margins, points, skipped=frozenset(), corners=None, lists=None):
+    """Grid points where a row comes within its thin margin, and the sign-off corner at each.
+
+    A row with a list of corners of its own holds a point only where that list names the corner.
+    """
+    corners = signoff_corners() if corners is None else corners
+    lists = row_corners() if lists is None else lists
     result = []
     for point in points:
         rows = sorted(row for row, (_, left, unit) in margins[point["name"]].items()
                       if thin(left, unit) and row not in skipped)
         if rows:
-            held = [corner["name"] for corner in corners if same_point(corner, point)]
+            held = [corner["name"] for corner in corners if same_point(corner, point)
+                    and all(corner["name"] in lists.get(row, {corner["name"]}) for row in rows)]
             result.append((point["name"], rows, held[0] if held else None))
     return result
 
@@ -200,9 +319,11 @@ def limit_text(low, high):
 
 def worst_table(worst):
     head = ["row", "figure", "limit", "worst point", "value", "margin", "points outside"]
-    rows = [[row, figure, f"{limit_text(low, high)} {unit}", point, f"{value:.4g}",
-             f"{left:.1f} deg" if unit == "deg" else f"{left:.2f} %", str(count)]
-            for row, figure, low, high, unit, point, value, left, count in worst]
+    rows = []
+    for row, point, value, left, count in worst:
+        cells = [row.name, row.figure, f"{limit_text(row.low, row.high)} {row.unit}"]
+        cells += [point, f"{value:.4g}", f"{left:.1f} deg" if row.unit == "deg" else f"{left:.2f} %", str(count)]
+        rows.append(cells)
     return rst(head, rows)
 
 
@@ -222,12 +343,18 @@ def extra_lines(figures, names):
             f"{detector:.2f} pF. The nominal baseline, without mismatch, is largest at {offset_point}, {offset:.1f} mV.")
 
 
+def columns(figures):
+    """The grid's columns of the testbenches run in one mode."""
+    return [column for column in COLUMNS if column[0] in figures]
+
+
 def grid_table(figures, names, margins):
-    head = ["point"] + [title for _, _, title, _ in COLUMNS] + ["rows missed"]
+    shown = columns(figures)
+    head = ["point"] + [title for _, _, title, _ in shown] + ["rows missed"]
     rows = []
     for point in names:
         cells = [point]
-        for bench, name, _, digits in COLUMNS:
+        for bench, name, _, digits in shown:
             value = figures.get(bench, {}).get(point, {}).get(name)
             cells.append("none" if value is None else f"{value:.{digits}f}")
         missed = sorted(row for row, (_, left, _) in margins[point].items() if left < 0)
@@ -238,17 +365,25 @@ def grid_table(figures, names, margins):
 
 def thin_table(found, skipped):
     head = ["point", "rows within 2 % (3 deg)", "sign-off corner"]
-    table = rst(head, [[name, ", ".join(rows), held or "not run by the sign-off"] for name, rows, held in found])
+    if not found:
+        table = "No point comes within 2 % (3 degrees) of a limit."
+    else:
+        table = rst(head, [[name, ", ".join(rows), held or "not run by the sign-off"] for name, rows, held in found])
     if not skipped:
         return table
     return table + f"\n\nOpen rows of signoff/pending, not counted here: {', '.join(sorted(skipped))}."
 
 
-def write_section(text, tag, body):
+def write_section(text, tag, body, name=DOCUMENT.name):
     begin, end = f".. begin {tag}", f".. end {tag}"
     if begin not in text or end not in text:
-        raise CrossingError(f"{DOCUMENT.name} has no {tag} section")
+        raise CrossingError(f"{name} has no {tag} section")
     return text[:text.index(begin)] + "\n".join([begin, "", body, "", end]) + text[text.index(end) + len(end):]
+
+
+def section(mode, kind, view):
+    """The marker tag of a table: the slow mode keeps the tags it had before the fast mode."""
+    return f"{kind} {view}" if mode == "slow" else f"{kind} {mode} {view}"
 
 
 def commit():
@@ -259,25 +394,55 @@ def commit():
     return done.stdout.strip()
 
 
-def run(names, jobs, schematic):
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(names),
-               "-j", str(jobs), "--samples", "0"] + (["--schematic"] if schematic else [])
-    print(f"running {len(BENCHES)} testbenches at {len(names)} points on {jobs} cores", flush=True)
+def simulate(benches, names, jobs, schematic, out, at=()):
+    """One signoff sim call; a missed or unmeasured row ends it with an error code, after its figures."""
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(names),
+               "-j", str(jobs), "--samples", "0", "--out", str(out), *at] + (["--schematic"] if schematic else [])
+    print(f"running {', '.join(benches)} at {len(names)} points on {jobs} cores{' ' + ' '.join(at) if at else ''}",
+          flush=True)
+    start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build" / "crossings.log").write_text(done.stdout + done.stderr)
-    # a missed row ends the run with an error code, after its figures
-    if done.returncode != 0 and not re.search(r"(?m)^row \w+, missed", done.stdout):
-        raise CrossingError(f"signoff sim failed, see build/crossings.log:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "crossings.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 and not re.search(r"(?m)^row \w+, (missed|not measured)", done.stdout):
+        raise CrossingError(f"signoff sim failed, see {out}/crossings.log:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    print(f"took {time.monotonic() - start:.0f} s", flush=True)
     return done.stdout
 
 
+def reuse(benches, names, jobs, schematic, out, at=()):
+    """The output of an earlier signoff sim call into out, in place of a new one."""
+    path = Path(out) / "crossings.log"
+    print(f"reading {path} in place of running {', '.join(benches)}", flush=True)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise CrossingError(f"no earlier run to reuse: {error}") from None
+
+
+def run_grid(names, jobs, schematic, out, run=simulate):
+    """Both modes of every bench: each row in its own mode first, then the benches that no fast row runs."""
+    both = fast_benches()
+    figures, outside = parse(run(BENCHES + ONCE, names, jobs, schematic, out / "rows"))
+    rest = [bench for bench in BENCHES if bench not in both]
+    if rest:
+        fast, _ = parse(run(rest, names, jobs, schematic, out / "fast", ("--at", "fast=1")))
+        figures = merge(figures, fast)
+    return figures, outside
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run the channel testbenches over the grid")
+    parser = argparse.ArgumentParser(description="run the channel testbenches over the grid in both modes")
     parser.add_argument("--config-only", action="store_true", help="write benches/crossings.toml and stop")
     parser.add_argument("--schematic", action="store_true", help="simulate the drawn core's schematic")
-    parser.add_argument("--points", help="these grid points only, with commas, and no document")
+    parser.add_argument("--points", help="these grid points only, with commas")
+    parser.add_argument("--document", type=Path, help="write the tables here (default doc/crossings.rst, "
+                        "and none for a subset of points)")
+    parser.add_argument("--out", type=Path, default=Path("build/crossings"), help="folder of the runs")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs that an earlier call left in --out instead of simulating, "
+                             "for a design that has not changed since")
     args = parser.parse_args(argv)
 
     points = grid()
@@ -285,32 +450,52 @@ def main(argv=None):
     print(f"wrote {CONFIG.relative_to(ROOT)} with {len(points)} points")
     if args.config_only:
         return 0
-    names = args.points.split(",") if args.points else [point["name"] for point in points]
 
     try:
-        figures, outside = parse(run(names, args.jobs, args.schematic))
+        names = [point["name"] for point in points]
+        if args.points:
+            unknown = [name for name in args.points.split(",") if name not in names]
+            if unknown:
+                raise CrossingError(f"not grid points: {', '.join(unknown)}")
+            names = args.points.split(",")
+        document = args.document or (None if args.points else DOCUMENT)
+        if args.points and document and document.resolve() == DOCUMENT:
+            raise CrossingError(f"a subset of points would replace the full grid in {DOCUMENT.relative_to(ROOT)}")
+        chosen = [point for point in points if point["name"] in names]
+
+        figures, outside = run_grid(names, args.jobs, args.schematic, args.out, reuse if args.reuse else simulate)
         margins, worst = judge(figures, names, limits())
         check_counts(worst, outside)
-        for row, figure, _, _, unit, point, value, left, count in worst:
-            print(f"{row}: worst {value:.4g} at {point}, margin {left:.2f}{' deg' if unit == 'deg' else ' %'}, {count} outside")
-        if args.points:
-            return 0
+        for row, point, value, left, count in worst:
+            print(f"{row.name} ({row.mode}): worst {value:.4g} at {point}, "
+                  f"margin {left:.2f}{' deg' if row.unit == 'deg' else ' %'}, {count} outside")
+
         skipped = open_rows()
-        found = thin_points(margins, points, skipped)
+        found = {mode: thin_points(margins[mode], chosen, skipped) for mode in MODES}
+        for mode in MODES:
+            for name, rows, held in found[mode]:
+                print(f"thin, {mode} mode: {name} ({', '.join(rows)}): {held or 'not a sign-off corner'}")
+        if document is None:
+            return 0
+
         view = "schematic" if args.schematic else "extracted"
-        stamp = (f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` at commit {commit()} "
-                 f"on {date.today().isoformat()}, {view} core.")
-        text = DOCUMENT.read_text()
-        text = write_section(text, f"worst {view}", stamp + "\n\n" + worst_table(worst) + "\n\n" + extra_lines(figures, names))
-        text = write_section(text, f"thin {view}", thin_table(found, skipped))
-        text = write_section(text, f"grid {view}", grid_table(figures, names, margins))
-        DOCUMENT.write_text(text)
+        text = (document if document.exists() else DOCUMENT).read_text()
+        subset = f", {len(names)} points only" if args.points else ""
+        for mode in MODES:
+            stamp = (f"Made by ``make crossings{' VIEW=schematic' if args.schematic else ''}`` at commit {commit()} "
+                     f"on {date.today().isoformat()}, {view} core, {mode} mode{subset}.")
+            own = [entry for entry in worst if entry.row.mode == mode]
+            text = write_section(text, section(mode, "worst", view),
+                                 stamp + "\n\n" + worst_table(own) + "\n\n" + extra_lines(figures[mode], names), document.name)
+            text = write_section(text, section(mode, "thin", view), thin_table(found[mode], skipped), document.name)
+            text = write_section(text, section(mode, "grid", view), grid_table(figures[mode], names, margins[mode]),
+                                 document.name)
+        document.parent.mkdir(parents=True, exist_ok=True)
+        document.write_text(text)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {DOCUMENT.relative_to(ROOT)}")
-    for name, rows, held in found:
-        print(f"thin: {name} ({', '.join(rows)}): {held or 'not a sign-off corner'}")
+    print(f"wrote {document}")
     return 0
 
 

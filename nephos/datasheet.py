@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, post
+from .decks import run_folder
 from .pulses import find_pulses, one_pulse, pulse_heights
 from .waves import WaveError, column, read_figures, read_table
 
@@ -373,15 +374,20 @@ def _pyplot():
     return plt
 
 
-def enc_plot(runs, target, corners=("tt", "ss_hot")):
+def enc_plot(runs, target, corners=("tt", "ss_hot"), fast_runs=None):
     plt = _pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     span = np.linspace(0, max(CAPACITANCES_PF) * 1.1, 50)
-    for corner, colour in zip(corners, ("tab:blue", "tab:red")):
-        capacitance, enc = zip(*enc_points(Path(runs) / corner))
+    sets = [(Path(runs) / corner, corner, colour, "o", "--") for corner, colour in zip(corners, ("tab:blue", "tab:red"))]
+    if fast_runs is not None:
+        sets += [(run_folder(Path(fast_runs), corner, True), f"{corner} fast", colour, "s", ":")
+                 for corner, colour in zip(corners, ("tab:blue", "tab:red"))]
+    for folder, name, colour, marker, style in sets:
+        capacitance, enc = zip(*enc_points(folder))
         slope, intercept, _ = line_fit(capacitance, enc)
-        axes.plot(capacitance, enc, "o", color=colour, label=f"{corner}, {slope:.1f} e-/pF")
-        axes.plot(span, slope * span + intercept, "--", color=colour, linewidth=1)
+        axes.plot(capacitance, enc, marker, color=colour, fillstyle="full" if marker == "o" else "none",
+                  label=f"{name}, {slope:.1f} e-/pF")
+        axes.plot(span, slope * span + intercept, style, color=colour, linewidth=1)
     axes.set_xlim(0, span[-1])
     axes.set_xticks([0, *CAPACITANCES_PF])
     axes.set_ylim(0, None)
@@ -429,6 +435,7 @@ def main(argv=None):
         one.add_argument("folder", nargs="?", type=Path, default=None)
     one = commands.add_parser("enc_plot", help="draw ENC against detector capacitance")
     one.add_argument("--runs", type=Path, default=RUNS / "datasheet.sim.enc_cdet" / "spec" / "enc_cdet")
+    one.add_argument("--fast-runs", type=Path, default=None, help="the same runs with the fast pin high")
     one.add_argument("--output", type=Path, default=Path("doc/enc_cdet.png"))
     one = commands.add_parser("noise_plot", help="draw the noise breakdown as bars")
     one.add_argument("--breakdown", type=Path, default=Path("build/noise/ss_hot/breakdown.md"))
@@ -445,7 +452,7 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
         elif args.command == "enc_plot":
             print(f"drawing {args.output} from {args.runs}", flush=True)
-            enc_plot(args.runs, args.output)
+            enc_plot(args.runs, args.output, fast_runs=args.fast_runs)
         elif args.command == "noise_plot":
             print(f"drawing {args.output} from {args.breakdown}", flush=True)
             noise_plot(args.breakdown, args.output)

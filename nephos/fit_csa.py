@@ -6,6 +6,7 @@ import numpy as np
 from scipy import optimize
 
 from nephos.blocks import run_decks
+from nephos.decks import MODE_FILE
 from nephos.measure import MeasureError, tian_loop_gain
 from nephos.waves import WaveError, column, read_table
 
@@ -48,8 +49,8 @@ class FitError(RuntimeError):
 
 
 def simulate(folder):
-    """Run the block's step, loop and leakage decks in a corner folder."""
-    run_decks(folder, DECKS, ("header.spice", "cells.spice", "csa_pz.spice"), FitError)
+    """Run the block's step, loop and leakage decks in a corner folder that holds the mode's mode.spice."""
+    run_decks(folder, DECKS, ("header.spice", "cells.spice", "csa_pz.spice", MODE_FILE), FitError)
 
 
 def _table(path, names):

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from nephos.blocks import run_decks
+from nephos.decks import MODE_FILE, MODES, ModeError, mode_of, mode_values
 from nephos.waves import WaveError, column, read_table
 
 DECKS = {"integrator_ac.spice": "integrator_ac.txt", "integrator_dc.spice": "integrator_dc.txt"}
@@ -22,15 +23,36 @@ CELL = Path(__file__).resolve().parent.parent / "cells" / "integrator.spice"
 EDGE_GROWTH = 0.15
 
 
-def drawn_ratio(text, first="xcc", second="xci"):
-    """Area ratio of two square MIM capacitors of a netlist, each side grown by the MIM edge."""
-    sides = {}
-    for name in (first, second):
-        match = re.search(rf"(?m)^{name} .*sky130_fd_pr__cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", text)
-        if not match:
-            raise FitError(f"no MIM capacitor {name} in the integrator netlist")
-        sides[name] = [float(value) + EDGE_GROWTH for value in match.groups()]
-    return sides[first][0] * sides[first][1] / (sides[second][0] * sides[second][1])
+# Miller and integrating capacitors of each mode: the fast mode parks xccs and adds xcif to Ci
+SPLITS = {0: (("xcc", "xccs"), ("xci",)), 1: (("xcc",), ("xci", "xcif"))}
+
+
+def mim_area(text, name):
+    """Area of a square MIM capacitor of a netlist, each side grown by the MIM edge."""
+    match = re.search(rf"(?m)^{name} .*sky130_fd_pr__cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", text)
+    if not match:
+        raise FitError(f"no MIM capacitor {name} in the integrator netlist")
+    width, length = (float(value) + EDGE_GROWTH for value in match.groups())
+    return width * length
+
+
+def drawn_ratio(text, fast):
+    """Drawn Miller capacitance over drawn Ci in one mode, 0 for slow and 1 for fast."""
+    if fast not in SPLITS:
+        raise FitError(f"the mode is {fast!r}, not 0 or 1")
+    miller, integrating = SPLITS[fast]
+    return sum(mim_area(text, name) for name in miller) / sum(mim_area(text, name) for name in integrating)
+
+
+def read_mode(folder):
+    """The mode that the block runs in folder were made in, from their mode.spice."""
+    path = Path(folder) / MODE_FILE
+    try:
+        return mode_of(mode_values(path.read_text()), str(path))
+    except OSError:
+        raise FitError(f"{folder}: no {MODE_FILE}") from None
+    except ModeError as error:
+        raise FitError(str(error)) from None
 
 
 # The Miller capacitor is held at its drawn size against Ci, both MIM on the same die,
@@ -67,8 +89,9 @@ class FitError(RuntimeError):
 
 
 def simulate(folder):
-    """Run the block decks in a corner folder that holds header.spice and cells.spice."""
-    run_decks(folder, {deck: [table] for deck, table in DECKS.items()}, ("header.spice", "cells.spice"), FitError)
+    """Run the block decks in a corner folder that holds header.spice, cells.spice and mode.spice."""
+    run_decks(folder, {deck: [table] for deck, table in DECKS.items()}, ("header.spice", "cells.spice", MODE_FILE),
+              FitError)
 
 
 # small-signal model
@@ -133,15 +156,15 @@ def _log_ratio(model, measured):
     return np.concatenate([ratio.real, ratio.imag])
 
 
-def fit_ac(frequency, gain, admittance, summing, impedance):
-    """Fit the model's small-signal parameters to the block's AC responses."""
+def fit_ac(frequency, gain, admittance, summing, impedance, *, fast):
+    """Fit the model's small-signal parameters to the block's AC responses, made in the given mode."""
     arrays = [np.asarray(values) for values in (frequency, gain, admittance, summing, impedance)]
     frequency = arrays[0].real
     if any(values.shape != frequency.shape for values in arrays) or frequency.size < 20:
         raise FitError("the AC responses must be equal arrays of twenty points or more")
     if not all(np.all(np.isfinite(values)) and np.all(values != 0) for values in arrays):
         raise FitError("an AC response holds a zero or a non-finite value")
-    miller_over_ci = drawn_ratio(CELL.read_text())
+    miller_over_ci = drawn_ratio(CELL.read_text(), fast)
     band = frequency <= FIT_TOP
     if frequency[0] > 100 or np.count_nonzero(band) < 20:
         raise FitError(f"the AC run must start at 100 Hz or lower and hold twenty points up to {FIT_TOP / 1e6:g} MHz")
@@ -310,17 +333,19 @@ def _column(table, name, path):
 def fit(folder):
     """Parameters of nephos_integrator from the block runs in folder."""
     folder = Path(folder)
+    fast = read_mode(folder)
     path = folder / DECKS["integrator_ac.spice"]
     table = _table(folder, path.name)
     ac = fit_ac(_column(table, "frequency", path).real, _column(table, "v(outv)", path),
                 -_column(table, "i(vsigv)", path), _column(table, "v(xdutv.xcore.vm)", path),
-                _column(table, "v(outz)", path))
+                _column(table, "v(outz)", path), fast=fast)
 
     path = folder / DECKS["integrator_dc.spice"]
     table = _table(folder, path.name)
     dc = fit_dc(_column(table, "v-sweep", path), _column(table, "v(out)", path),
                 _column(table, "i(vsense)", path), ac["ro"])
-    print(f"fitted {folder.name}: g {ac['ri'] / ac['rin']:.4f}, tau {1e6 * ac['ri'] * ac['ci']:.4f} us, "
-          f"GBW {ac['gm1'] / (2e6 * np.pi * ac['cc']):.2f} MHz, clips {dc['vpos']:+.3f} {dc['vneg']:+.3f} V",
+    print(f"fitted {folder.name} in the {MODES[fast]} mode: g {ac['ri'] / ac['rin']:.4f}, "
+          f"tau {1e6 * ac['ri'] * ac['ci']:.4f} us, GBW {ac['gm1'] / (2e6 * np.pi * ac['cc']):.2f} MHz, "
+          f"clips {dc['vpos']:+.3f} {dc['vneg']:+.3f} V",
           file=sys.stderr, flush=True)
     return {**ac, **dc}

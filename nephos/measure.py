@@ -214,3 +214,45 @@ def settle_time(time, values, start, band, final_span):
     if outside.size == 0:
         return 0.0, final
     return float(time[outside[-1]] - start), final
+
+
+def sink_demand(source, sink):
+    """Largest current that a class A output must sink beyond its source, and the sink's current then.
+
+    The load draws source less sink from the output, so its demand on the sink is
+    sink less source, at its largest where the source device is nearest to cut-off.
+    """
+    source = np.asarray(source, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    if source.ndim != 1 or source.shape != sink.shape or source.size < 3:
+        raise MeasureError("source and sink must be equal one-dimensional arrays of three or more samples")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(sink))):
+        raise MeasureError("a current holds a non-finite value")
+    if np.any(source < 0) or np.any(sink <= 0):
+        raise MeasureError("a source or sink current runs backwards")
+    demand = sink - source
+    index = int(np.argmax(demand))
+    return float(demand[index]), float(sink[index])
+
+
+def sink_margin_pct(demand, sink):
+    """The sink's current over the demand on it, in percent; none where nothing is demanded."""
+    if demand <= 0:
+        return None
+    return (sink / demand - 1.0) * 100.0
+
+
+def edges(time, values):
+    """Times and directions (+1 rising, -1 falling) where a logic signal crosses half its swing."""
+    time, values = _check(time, values)
+    low, high = np.min(values), np.max(values)
+    if high - low < 0.5:
+        raise MeasureError("the signal does not swing as a logic level")
+    above = values > (low + high) / 2
+    found = []
+    for index in np.flatnonzero(np.diff(above.astype(int))):
+        a, b = values[index], values[index + 1]
+        middle = (low + high) / 2
+        when = time[index] + (middle - a) / (b - a) * (time[index + 1] - time[index])
+        found.append((float(when), 1 if b > a else -1))
+    return found

@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import measure  # noqa: E402
+from .decks import run_folder  # noqa: E402
 from .pulses import pulse_heights  # noqa: E402
 from .waves import WaveError, column, read_table  # noqa: E402
 
@@ -53,8 +54,9 @@ def table(corner, charges, heights, residuals):
 def plot(corner, model, transistors, target):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     axes.plot(model[0], model[1], marker=".", markersize=4, linewidth=0.8, label="model, 64 charges")
-    axes.plot(transistors[0], transistors[1], linestyle="none", marker="o", markersize=6,
-              fillstyle="none", label="transistors, 8 charges")
+    if transistors is not None:
+        axes.plot(transistors[0], transistors[1], linestyle="none", marker="o", markersize=6,
+                  fillstyle="none", label="transistors, 8 charges")
     axes.axhline(0, color="0.5", linewidth=0.6)
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel("peak less best line (% FS)")
@@ -72,27 +74,35 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--table", type=Path, default=None)
     parser.add_argument("--plot", type=Path, default=None)
+    parser.add_argument("--fast", action="store_true", help="the fast mode's run")
+    parser.add_argument("--transistors", type=Path, default=None,
+                        help="linearity.txt of a linearity testbench run at the same corner and mode, to overlay")
     args = parser.parse_args(argv)
-    folder = args.runs / args.corner
-    table_path = args.table or Path("build/model") / f"sweep_{args.corner}.md"
-    plot_path = args.plot or Path("build/model") / f"linearity_{args.corner}.png"
+    name = f"{args.corner}{'_fast' if args.fast else ''}"
+    table_path = args.table or Path("build/model") / f"sweep_{name}.md"
+    plot_path = args.plot or Path("build/model") / f"linearity_{name}.png"
 
-    print(f"reading the model run in {folder}", flush=True)
     try:
+        folder = run_folder(args.runs, args.corner, args.fast)
+        print(f"reading the model run in {folder}", flush=True)
         charges, heights = sweep_heights(folder / "model_sweep" / "heights.txt")
         residuals = residuals_pct(charges, heights)
-        points = linearity_heights(folder / "transistor_linearity" / "linearity.txt")
-        point_residuals = residuals_pct(*points)
+        points = point_residuals = None
+        if args.transistors:
+            points = linearity_heights(args.transistors)
+            point_residuals = residuals_pct(*points)
     except (measure.MeasureError, WaveError, OSError, ValueError) as error:
         print(f"model_sweep: {error}; run the model testbench at {args.corner} first", file=sys.stderr)
         return 1
 
     table_path.parent.mkdir(parents=True, exist_ok=True)
-    table_path.write_text(table(args.corner, charges, heights, residuals))
+    table_path.write_text(table(f"{args.corner}{', fast mode' if args.fast else ''}", charges, heights, residuals))
     plot_path.parent.mkdir(parents=True, exist_ok=True)
-    plot(args.corner, (charges, residuals), (points[0], point_residuals), plot_path)
-    print(f"model: {np.max(np.abs(residuals)):.4f}% FS over {len(charges)} charges, "
-          f"transistors: {np.max(np.abs(point_residuals)):.4f}% FS over {len(points[0])}", flush=True)
+    plot(f"{args.corner}{', fast mode' if args.fast else ''}", (charges, residuals),
+         None if points is None else (points[0], point_residuals), plot_path)
+    print(f"model: {np.max(np.abs(residuals)):.4f}% FS over {len(charges)} charges", flush=True)
+    if points is not None:
+        print(f"transistors: {np.max(np.abs(point_residuals)):.4f}% FS over {len(points[0])}", flush=True)
     print(f"wrote {table_path} and {plot_path}", flush=True)
     return 0
 

@@ -38,6 +38,58 @@ def pulse(folder):
     return figures
 
 
+def sink(folder):
+    """Each integrator's sink current and the largest demand on it during the pulse."""
+    table = read_table(folder / "sink.txt")
+    figures, margins = {}, []
+    for stage in range(1, 5):
+        device = f"@m.xdut.xint{stage}.xcore.xm{{}}.msky130_fd_pr__{{}}[id]"
+        source = column(table, device.format("6", "pfet_01v8_lvt"))
+        current = column(table, device.format("7", "nfet_01v8")) + column(table, device.format("7f", "nfet_01v8"))
+        demand, held = measure.sink_demand(source, current)
+        figures[f"sink_int{stage}_ua"] = float(current[0]) * 1e6
+        figures[f"demand_int{stage}_ua"] = demand * 1e6
+        margin = measure.sink_margin_pct(demand, held)
+        if margin is not None:
+            margins.append(margin)
+    if not margins:
+        raise measure.MeasureError("no integrator sinks any current beyond its source")
+    figures["sink_margin_pct"] = min(margins)
+    return figures
+
+
+def pulse_bench(folder):
+    return pulse(folder) | sink(folder)
+
+
+MODE_EDGE_GUARD = 0.2e-6
+
+
+def mode_change(folder):
+    """Settling of the idle output after the fast pin rises and after it falls, to 4 mV and 0.4 mV."""
+    table = read_table(folder / "mode_change.txt")
+    time, pin, out = column(table, "time"), column(table, "v(fast)"), column(table, "v(out)")
+    edges = measure.edges(time, pin)
+    if [direction for _, direction in edges] != [1, -1]:
+        raise measure.MeasureError(f"expected the pin to rise once and then fall, found {len(edges)} edges")
+    figures, finals = {}, {}
+    # Each state's window ends a little before the next edge, whose drive couples into the
+    # output a few ns before the pin crosses mid-supply.
+    bounds = [edge for edge, _ in edges][1:] + [time[-1] + MODE_EDGE_GUARD]
+    bounds = [edge - MODE_EDGE_GUARD for edge in bounds]
+    for (edge, direction), stop in zip(edges, bounds):
+        name = "rise" if direction > 0 else "fall"
+        window = (time >= edge) & (time <= stop)
+        for band, label in [(4e-3, "4mv"), (0.4e-3, "0p4mv")]:
+            settled, finals[name] = measure.settle_time(time[window], out[window], edge, band, 5e-6)
+            figures[f"settle_{label}_{name}_us"] = settled * 1e6
+        figures[f"glitch_{name}_mv"] = np.max(np.abs(out[window] - finals[name])) * 1e3
+    figures["baseline_shift_mv"] = (finals["rise"] - finals["fall"]) * 1e3
+    for label in ["4mv", "0p4mv"]:
+        figures[f"settle_{label}_us"] = max(figures[f"settle_{label}_rise_us"], figures[f"settle_{label}_fall_us"])
+    return figures
+
+
 def linearity(folder):
     table = read_table(folder / "linearity.txt")
     time = column(table, "time")
@@ -184,7 +236,8 @@ def _supply_step(table):
 
 
 BENCHES = {
-    "pulse": pulse,
+    "pulse": pulse_bench,
+    "mode_change": mode_change,
     "linearity": linearity,
     "noise": noise,
     "baseline": baseline,

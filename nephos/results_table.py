@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from .crossings import LIMITS, limit_text, margin, spec_rows
+from .decks import run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -31,6 +32,23 @@ ROWS = [
     ("channel_startup", "settling after power-up", "us", 0, "extracted"),
     ("model_agreement", "model peak error", "%", 2, "model"),
     ("model_linearity_64", "model nonlinearity, 64 charges", "% FS", 3, "model"),
+    ("sink_margin", "output sink over its demand, worst stage", "%", 1, "extracted"),
+]
+
+# the same figures with the fast pin high
+FAST_ROWS = [
+    ("conversion_gain_fast", "conversion gain", "mV/fC", 2, "extracted"),
+    ("peaking_time_fast", "peaking time", "us", 3, "extracted"),
+    ("nonlinearity_fast", "nonlinearity, 8 charges", "% FS", 3, "extracted"),
+    ("noise_fast", "ENC at 10 pF", "e- rms", 1, "extracted"),
+    ("undershoot_fast", "undershoot", "% of peak", 2, "extracted"),
+    ("stage_swing_fast", "largest stage swing", "mV", 1, "extracted"),
+    ("sink_margin_fast", "output sink over its demand, worst stage", "%", 1, "extracted"),
+    ("power_fast", "idle power", "mW", 3, "extracted"),
+    ("baseline_fast", "baseline, mean and 3 sigma", "mV", 1, "extracted"),
+    ("integrator_stability_fast", "integrator phase margin", "deg", 1, "extracted"),
+    ("model_agreement_fast", "model peak error", "%", 2, "model"),
+    ("model_linearity_64_fast", "model nonlinearity, 64 charges", "% FS", 3, "model"),
 ]
 
 
@@ -39,14 +57,15 @@ class TableError(RuntimeError):
 
 
 def read_values(path):
-    """Values by row and corner; a mismatch row is keyed by the corner before its comma."""
+    """Values by row and corner; a mismatch row is keyed by the corner before its comma, and a
+    row run with a parameter (tt fast=1) by the corner before the parameter."""
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path}: no row, where and value columns")
         for line in reader:
-            corner = line["where"].split(",")[0].strip()
+            corner = line["where"].split(",")[0].split()[0] if line["where"].strip() else ""
             try:
                 values[(line["row"], corner)] = float(line["value"])
             except ValueError:
@@ -59,6 +78,15 @@ def read_values(path):
 def project_corners(path=ROOT / "signoff" / "nephos.toml"):
     with open(path, "rb") as handle:
         return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def row_corners(name, path=ROOT / "signoff" / "nephos.toml"):
+    """The corners that judge a project row: its own list, or every corner of the sign-off."""
+    with open(path, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row["name"] == name]
+    if not rows:
+        raise TableError(f"no row {name} in {path}")
+    return rows[0].get("corners") or CORNERS + project_corners(path)
 
 
 def bounds(paths=LIMITS):
@@ -115,7 +143,6 @@ def summary(values, limits, rows=ROWS, names=SUMMARY):
 MODEL_COLUMNS = [("transistor_peak_mv", "transistors' peak (mV)", ".1f"), ("model_peak_mv", "model's peak (mV)", ".1f"),
                  ("model_minus_transistor_pct", "difference (%)", "+.2f"),
                  ("transistor_peaking_us", "transistors' peaking (us)", ".3f"), ("model_peaking_us", "model's peaking (us)", ".3f"),
-                 ("transistor_inl8_pct", "transistors, 8 charges (% FS)", ".3f"), ("model_inl8_pct", "model, 8 charges (% FS)", ".3f"),
                  ("inl64_pct", "model, 64 charges (% FS)", ".3f")]
 
 
@@ -132,11 +159,11 @@ def model_figures(log_text):
     return found
 
 
-def model_table(runs, corners):
-    """The model against the transistors at each corner, from the model testbench's logs."""
+def model_table(runs, corners, fast=False):
+    """The model against the transistors at each corner of one mode, from the model testbench's logs."""
     lines = ["| corner | " + " | ".join(title for _, title, _ in MODEL_COLUMNS) + " |", "|---|" + "---|" * len(MODEL_COLUMNS)]
     for corner in corners:
-        figures = model_figures((Path(runs) / corner / "command.log").read_text())
+        figures = model_figures((run_folder(Path(runs), corner, fast) / "command.log").read_text())
         missing = [name for name, _, _ in MODEL_COLUMNS if name not in figures]
         if missing:
             raise TableError(f"the model log at {corner} has no {', '.join(missing)}")
@@ -149,16 +176,20 @@ def main(argv=None):
     parser.add_argument("values", type=Path, nargs="?", default=Path("build/signoff/nephos/spec/values.csv"))
     parser.add_argument("--summary", action="store_true", help="the worst value of each row over every corner")
     parser.add_argument("--model", action="store_true", help="the model against the transistors at each corner")
+    parser.add_argument("--fast", action="store_true", help="the fast mode's rows, or with --model its runs")
     args = parser.parse_args(argv)
     try:
         if args.model:
-            sys.stdout.write(model_table(args.values.parent / "model", CORNERS + project_corners()))
+            corners = row_corners("model_agreement_fast") if args.fast else CORNERS + project_corners()
+            sys.stdout.write(model_table(args.values.parent / "model", corners, args.fast))
             return 0
         values = read_values(args.values)
+        rows = FAST_ROWS if args.fast else ROWS
         if args.summary:
-            sys.stdout.write(summary(values, bounds()))
+            names = [row for row, *_ in FAST_ROWS] if args.fast else SUMMARY
+            sys.stdout.write(summary(values, bounds(), rows=rows, names=names))
         else:
-            sys.stdout.write(table(values, extra=project_corners(), limits=bounds()))
+            sys.stdout.write(table(values, rows=rows, extra=project_corners(), limits=bounds()))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -13,8 +13,9 @@ from . import crossings
 from .waves import WaveError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff" / "crossings.sim.pulse" / "spec" / "pulse"
+OUT = ROOT / "build" / "spread"
 SHORT, LONG = "ss_low_cold_1v9", "ff_high_hot_1v7"
+WINDOWS = {"slow": (1.4, 2.6), "fast": (0.7, 1.3)}
 
 # each term as the end point against the point that differs from it in one axis
 TERMS = [
@@ -71,32 +72,31 @@ def rise_ns(time, values, low=0.1, high=0.9):
 
 
 def simulate(bench, points):
-    command = ["signoff", "sim", "benches/crossings.toml", bench, "--corner", ",".join(points), "-j", "2"]
+    """Figures of one testbench at the points in both modes, from one signoff sim call."""
+    command = ["signoff", "sim", "benches/crossings.toml", bench, "--corner", ",".join(points), "-j", "4",
+               "--samples", "0", "--out", str(OUT)]
     print(f"running {bench} at {len(points)} points", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures, _ = crossings.parse(done.stdout)
-    if bench not in figures or any(point not in figures[bench] for point in points):
-        raise SpreadError(f"{bench} printed no figures for every point:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
-    return figures[bench]
+    for mode in crossings.MODES:
+        if any(point not in figures.get(mode, {}).get(bench, {}) for point in points):
+            raise SpreadError(f"{bench} printed no {mode} figures for every point:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    return {mode: figures[mode][bench] for mode in crossings.MODES}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="print the peaking-time spread by term")
-    parser.parse_args(argv)
-    try:
-        points = [SHORT, LONG] + [name for _, short, long in TERMS for name in (short, long)]
-        pulse = simulate("pulse", points)
-        rise = {point: rise_ns(*(column(read_table(RUNS / point / "pulse.txt"), name) for name in ("time", "v(xdut.csa)")))
-                for point in (SHORT, LONG)}
-        loop = simulate("integrator_loop", [SHORT, LONG])
-    except (SpreadError, WaveError, crossings.CrossingError) as error:
-        print(f"spread: {error}", file=sys.stderr)
-        return 1
+def run_folder(point, mode):
+    return OUT / "spec" / "pulse" / (point if mode == "slow" else f"{point}_fast_1")
 
+
+def table(mode, pulse, loop):
+    """The spread's terms in one mode, as the document's text."""
+    low, high = WINDOWS[mode]
+    rise = {point: rise_ns(*(column(read_table(run_folder(point, mode) / "pulse.txt"), name)
+                             for name in ("time", "v(xdut.csa)"))) for point in (SHORT, LONG)}
     peaking = {point: figures["peaking_us"] for point, figures in pulse.items()}
     short, long = peaking[SHORT], peaking[LONG]
     rows = [["span", f"{short:.4f} us at {SHORT}", f"{long:.4f} us at {LONG}"],
-            ["margin to the window", f"{100 * (short / 1.4 - 1):.2f} %", f"{100 * (1 - long / 2.6):.2f} %"]]
+            ["margin to the window", f"{100 * (short / low - 1):.2f} %", f"{100 * (1 - long / high):.2f} %"]]
     for name, short_other, long_other in TERMS:
         at_short, at_long = stretch(short, peaking[short_other], long, peaking[long_other])
         rows.append([name, f"{at_short:+.2f} %", f"{at_long:+.2f} %"])
@@ -107,12 +107,23 @@ def main(argv=None):
         rows.append([f"res_high_po width offset at w {width:g} um ({legs}), kit formula",
                      f"{width_offset_pct(width, POLYCD['ss']):+.2f} % of R at ss", f"{width_offset_pct(width, POLYCD['ff']):+.2f} % at ff"])
     text = crossings.rst(["term", "short end", "long end"], rows)
-    print(text)
+    return (f"Made by ``make spread`` at commit {crossings.commit()} on {date.today().isoformat()}, extracted core, "
+            f"{mode} mode, ratio {long / short:.4f} against {high / low:.4f}.\n\n{text}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the peaking-time spread by term in both modes")
+    parser.parse_args(argv)
     try:
-        document = crossings.write_section(crossings.DOCUMENT.read_text(), "spread extracted",
-                                           f"Made by ``make spread`` at commit {crossings.commit()} on {date.today().isoformat()}, extracted core, "
-                                           f"ratio {long / short:.4f} against {2.6 / 1.4:.4f}.\n\n{text}")
-    except crossings.CrossingError as error:
+        points = [SHORT, LONG] + [name for _, short, long in TERMS for name in (short, long)]
+        pulse = simulate("pulse", points)
+        loop = simulate("integrator_loop", [SHORT, LONG])
+        document = crossings.DOCUMENT.read_text()
+        for mode in crossings.MODES:
+            text = table(mode, pulse[mode], loop[mode])
+            print(text)
+            document = crossings.write_section(document, crossings.section(mode, "spread", "extracted"), text)
+    except (SpreadError, WaveError, crossings.CrossingError) as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
     crossings.DOCUMENT.write_text(document)

@@ -6,13 +6,17 @@ from nephos import crossings
 
 PRINTOUT = """pulse ss_low_cold_1v9: peak_mv=447.3, peaking_us=1.3998, undershoot_pct=0.2
 pulse ff_high_hot_1v7: peak_mv=351.9, peaking_us=2.585, undershoot_pct=1.4
+pulse ss_low_cold_1v9 fast=1: peak_mv=448.6, peaking_us=0.7146, undershoot_pct=0.1
+pulse ff_high_hot_1v7 fast=1: peak_mv=350.2, peaking_us=1.2699, undershoot_pct=0.3
 row peaking_time, missed on the schematic: 1.39981 us (at least 1.4, at most 2.6) at ss_low_cold_1v9; 2 values from 1.3998 to 2.585, 1 outside
 row undershoot, missed on the schematic: 1.4 % of peak (at most 1) at ff_high_hot_1v7; 2 values from 0.2 to 1.4, 1 outside
 row function_corners, met on the schematic: 351.9 mV (at least 340, at most 460) at ff_high_hot_1v7; 2 values from 351.9 to 447.3
+row peaking_time_fast, met on the schematic: 0.7146 us (at least 0.7, at most 1.3) at ss_low_cold_1v9 fast=1; 2 values from 0.7146 to 1.2699
 Not a sign-off.
 """
 ROWS = [("function_corners", "pulse.peak_mv", 340, 460, "mV"), ("peaking_time", "pulse.peaking_us", 1.4, 2.6, "us"),
-        ("undershoot", "pulse.undershoot_pct", None, 1.0, "% of peak")]
+        ("undershoot", "pulse.undershoot_pct", None, 1.0, "% of peak"),
+        ("peaking_time_fast", "pulse.peaking_us", 0.7, 1.3, "us", "fast")]
 NAMES = ["ss_low_cold_1v9", "ff_high_hot_1v7"]
 
 
@@ -32,9 +36,39 @@ def test_committed_configuration_is_the_generators():
 
 def test_parse_reads_figures_and_counts():
     figures, outside = crossings.parse(PRINTOUT)
-    assert figures["pulse"]["ss_low_cold_1v9"]["peaking_us"] == pytest.approx(1.3998)
-    assert figures["pulse"]["ff_high_hot_1v7"]["undershoot_pct"] == pytest.approx(1.4)
-    assert outside == {"peaking_time": 1, "undershoot": 1, "function_corners": 0}
+    assert figures["slow"]["pulse"]["ss_low_cold_1v9"]["peaking_us"] == pytest.approx(1.3998)
+    assert figures["slow"]["pulse"]["ff_high_hot_1v7"]["undershoot_pct"] == pytest.approx(1.4)
+    assert figures["fast"]["pulse"]["ss_low_cold_1v9"]["peaking_us"] == pytest.approx(0.7146)
+    assert outside == {"peaking_time": ("slow", 1), "undershoot": ("slow", 1), "function_corners": ("slow", 0),
+                       "peaking_time_fast": ("fast", 0)}
+
+
+def test_parse_fails_on_an_unknown_mode_or_a_second_print():
+    with pytest.raises(crossings.CrossingError, match="neither mode"):
+        crossings.parse("pulse tt fast=0.5: peak_mv=395\n")
+    with pytest.raises(crossings.CrossingError, match="neither mode"):
+        crossings.parse("pulse tt vdd=1.7: peak_mv=395\n")
+    with pytest.raises(crossings.CrossingError, match="twice"):
+        crossings.parse("pulse tt fast=1: peak_mv=395\npulse tt fast=1: peak_mv=396\n")
+    with pytest.raises(crossings.CrossingError, match="unreadable verdict"):
+        crossings.parse("pulse tt: peak_mv=395\nrow peaking_time, judged: 1 us\n")
+
+
+def test_row_mode_reads_at():
+    assert crossings.row_mode(None) == "slow"
+    assert crossings.row_mode({"fast": 1}) == "fast"
+    assert crossings.row_mode({"fast": 0}) == "slow"
+    for at in ({"fast": 2}, {"vdd": 1.7}, {"fast": True}):
+        with pytest.raises(crossings.CrossingError):
+            crossings.row_mode(at)
+
+
+def test_merge_refuses_a_point_from_two_runs():
+    first = {"fast": {"noise": {"tt": {"enc_e": 335.0}}}}
+    merged = crossings.merge(first, {"fast": {"pulse": {"tt": {"peak_mv": 397.0}}}})
+    assert merged["fast"]["noise"]["tt"]["enc_e"] == 335.0 and merged["fast"]["pulse"]["tt"]["peak_mv"] == 397.0
+    with pytest.raises(crossings.CrossingError, match="two runs"):
+        crossings.merge(first, {"fast": {"noise": {"tt": {"enc_e": 336.0}}}})
 
 
 def test_parse_fails_on_a_garbled_figure():
@@ -60,18 +94,27 @@ def test_judge_picks_the_worst_point_in_either_order():
     figures, outside = crossings.parse(PRINTOUT)
     for names in (NAMES, NAMES[::-1]):
         margins, worst = crossings.judge(figures, names, ROWS)
-        by_row = {entry[0]: entry for entry in worst}
-        assert by_row["peaking_time"][5] == "ss_low_cold_1v9"
-        assert by_row["undershoot"][5] == "ff_high_hot_1v7"
-        assert by_row["function_corners"][5] == "ss_low_cold_1v9"
-        assert by_row["peaking_time"][8] == 1
-        assert margins["ff_high_hot_1v7"]["undershoot"][1] == pytest.approx(-40.0)
+        by_row = {entry.row.name: entry for entry in worst}
+        assert by_row["peaking_time"].point == "ss_low_cold_1v9"
+        assert by_row["undershoot"].point == "ff_high_hot_1v7"
+        assert by_row["function_corners"].point == "ss_low_cold_1v9"
+        assert by_row["peaking_time"].count == 1
+        assert margins["slow"]["ff_high_hot_1v7"]["undershoot"][1] == pytest.approx(-40.0)
+
+        # the fast row is judged on the fast figures only
+        assert by_row["peaking_time_fast"].point == "ss_low_cold_1v9"
+        assert by_row["peaking_time_fast"].value == pytest.approx(0.7146)
+        assert by_row["peaking_time_fast"].count == 0
+        assert "peaking_time_fast" not in margins["slow"]["ss_low_cold_1v9"]
 
 
 def test_judge_fails_on_a_missing_figure():
     figures, _ = crossings.parse(PRINTOUT)
     with pytest.raises(crossings.CrossingError, match="no figure"):
         crossings.judge(figures, NAMES, [("noise", "noise.enc_e", None, 400, "e- rms")])
+    with pytest.raises(crossings.CrossingError, match="fast mode"):
+        crossings.judge(figures, NAMES, [("undershoot_fast", "pulse.undershoot_pct", None, 1.0, "%", "fast"),
+                                         ("stage_swing_fast", "pulse.max_stage_swing_mv", None, 500, "mV", "fast")])
 
 
 def test_counts_must_agree_with_the_signoff(monkeypatch):
@@ -80,9 +123,13 @@ def test_counts_must_agree_with_the_signoff(monkeypatch):
     monkeypatch.setattr(crossings, "limits", lambda paths=None: ROWS)
     crossings.check_counts(worst, outside)
     with pytest.raises(crossings.CrossingError, match="by the sign-off"):
-        crossings.check_counts(worst, dict(outside, undershoot=0))
+        crossings.check_counts(worst, dict(outside, undershoot=("slow", 0)))
+    with pytest.raises(crossings.CrossingError, match="fast mode by the sign-off"):
+        crossings.check_counts(worst, dict(outside, peaking_time=("fast", 1)))
+    with pytest.raises(crossings.CrossingError, match="not measured"):
+        crossings.check_counts(worst, dict(outside, undershoot=(None, None)))
     with pytest.raises(crossings.CrossingError, match="no verdict"):
-        crossings.check_counts(worst, {"peaking_time": 1})
+        crossings.check_counts(worst, {"peaking_time": ("slow", 1)})
 
 
 def test_largest_in_either_order_and_missing():
@@ -102,6 +149,18 @@ def test_thin_points_name_the_signoff_corner():
     assert found == [("ss_high_hot_1v7", ["noise"], "ss_hot"), ("tt_typ_cold_1v9", ["dummy_stability"], None)]
 
 
+def test_thin_points_need_the_corner_in_a_rows_own_list():
+    points = [dict(name="ss_high_hot_1v7", process="ss", vdd=1.7, temp=85, res="high", cap="high")]
+    margins = {"ss_high_hot_1v7": {"noise_fast": (392.0, 1.5, "e- rms")}}
+    corners = [dict(name="ss_hot", process="ss", vdd=1.7, temp=85, res="high", cap="high")]
+    held = crossings.thin_points(margins, points, corners=corners, lists={"noise_fast": {"tt", "ss_hot"}})
+    assert held == [("ss_high_hot_1v7", ["noise_fast"], "ss_hot")]
+    left = crossings.thin_points(margins, points, corners=corners, lists={"noise_fast": {"tt", "ff_cold"}})
+    assert left == [("ss_high_hot_1v7", ["noise_fast"], None)]
+    anywhere = crossings.thin_points(margins, points, corners=corners, lists={})
+    assert anywhere == held
+
+
 def test_thin_points_leave_out_open_rows(tmp_path):
     points = [dict(name="sf_low_cold_1v7", process="sf", vdd=1.7, temp=-20, res="low", cap="low")]
     margins = {"sf_low_cold_1v7": {"csa_open_loop_gain": (55.5, -30.7, "dB"), "peaking_time": (1.45, 3.6, "us")}}
@@ -110,3 +169,11 @@ def test_thin_points_leave_out_open_rows(tmp_path):
     assert crossings.open_rows(pending) == {"csa_open_loop_gain"}
     assert crossings.thin_points(margins, points, {"csa_open_loop_gain"}) == []
     assert crossings.thin_points(margins, points)[0][1] == ["csa_open_loop_gain"]
+
+
+def test_reuse_reads_the_earlier_log_and_fails_without_one(tmp_path):
+    (tmp_path / "rows").mkdir()
+    (tmp_path / "rows" / "crossings.log").write_text("pulse tt: peak_mv=395.6\n")
+    assert crossings.reuse(["pulse"], ["tt"], 1, False, tmp_path / "rows") == "pulse tt: peak_mv=395.6\n"
+    with pytest.raises(crossings.CrossingError, match="no earlier run"):
+        crossings.reuse(["pulse"], ["tt"], 1, False, tmp_path / "fast")

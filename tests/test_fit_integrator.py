@@ -7,7 +7,7 @@ from nephos import fit_integrator
 from nephos.fit_integrator import FitError
 
 KNOWN = {"rin": 45e3, "crin": 20e-15, "ri": 98.2e3, "ci": 3.7e-12, "cm": 0.7e-12,
-         "gm1": 0.24e-3, "r1": 1.5e6, "c1": 2.8e-12, "cc": fit_integrator.drawn_ratio(fit_integrator.CELL.read_text()) * 3.7e-12,
+         "gm1": 0.24e-3, "r1": 1.5e6, "c1": 2.8e-12, "cc": fit_integrator.drawn_ratio(fit_integrator.CELL.read_text(), 0) * 3.7e-12,
          "rz": 8.2e3, "gm2": 0.3e-3, "ro": 350e3}
 FREQUENCY = 10 ** np.arange(1, 9.01, 0.05)
 # the feedback resistor and the next stage's input resistor, both to virtual grounds
@@ -45,7 +45,7 @@ def test_response_needs_every_parameter():
 # AC fit
 
 def test_ac_fit_recovers_known_parameters():
-    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(KNOWN, FREQUENCY))
+    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(KNOWN, FREQUENCY), fast=0)
     for name in ("rin", "ri", "ci", "cm", "gm1", "cc", "gm2", "ro"):
         assert fitted[name] == pytest.approx(KNOWN[name], rel=0.03), name
     assert fitted["ri"] / fitted["rin"] == pytest.approx(2.182, rel=1e-3)
@@ -54,38 +54,38 @@ def test_ac_fit_recovers_known_parameters():
 
 def test_ac_fit_frees_the_miller_capacitor_for_a_weak_output_stage(capsys):
     weak = dict(KNOWN, cc=20e-12, gm1=0.8e-3, gm2=50e-6)
-    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(weak, FREQUENCY))
+    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(weak, FREQUENCY), fast=0)
     assert "free Miller" in capsys.readouterr().err
     for name in ("cc", "gm1", "gm2"):
         assert fitted[name] == pytest.approx(weak[name], rel=0.03), name
 
 
 def test_ac_fit_holds_the_drawn_miller_capacitor(capsys):
-    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(KNOWN, FREQUENCY))
+    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(KNOWN, FREQUENCY), fast=0)
     assert "drawn Miller" in capsys.readouterr().err
-    assert fitted["cc"] / fitted["ci"] == pytest.approx(fit_integrator.drawn_ratio(fit_integrator.CELL.read_text()), rel=1e-9)
+    assert fitted["cc"] / fitted["ci"] == pytest.approx(fit_integrator.drawn_ratio(fit_integrator.CELL.read_text(), 0), rel=1e-9)
 
 
 def test_ac_fit_refuses_a_non_inverting_stage():
     gain, admittance, summing, impedance = fit_integrator.response(KNOWN, FREQUENCY)
     with pytest.raises(FitError, match="invert"):
-        fit_integrator.fit_ac(FREQUENCY, -gain, admittance, summing, impedance)
+        fit_integrator.fit_ac(FREQUENCY, -gain, admittance, summing, impedance, fast=0)
 
 
 def test_ac_fit_refuses_a_gain_it_cannot_follow():
     gain, admittance, summing, impedance = fit_integrator.response(KNOWN, FREQUENCY)
     bump = 1 + 0.15 * np.exp(-np.log(FREQUENCY / 300e3) ** 2)
     with pytest.raises(FitError, match="misses"):
-        fit_integrator.fit_ac(FREQUENCY, gain * bump, admittance, summing, impedance)
+        fit_integrator.fit_ac(FREQUENCY, gain * bump, admittance, summing, impedance, fast=0)
 
 
 def test_ac_fit_refuses_a_garbled_response():
     gain, admittance, summing, impedance = fit_integrator.response(KNOWN, FREQUENCY)
     gain[40] = np.nan
     with pytest.raises(FitError, match="non-finite"):
-        fit_integrator.fit_ac(FREQUENCY, gain, admittance, summing, impedance)
+        fit_integrator.fit_ac(FREQUENCY, gain, admittance, summing, impedance, fast=0)
     with pytest.raises(FitError, match="equal arrays"):
-        fit_integrator.fit_ac(FREQUENCY[:-1], admittance, admittance, summing, impedance)
+        fit_integrator.fit_ac(FREQUENCY[:-1], admittance, admittance, summing, impedance, fast=0)
 
 
 # DC fit
@@ -125,17 +125,20 @@ def test_dc_fit_refuses_a_garbled_sweep():
 # tables and runs
 
 def test_fit_refuses_a_missing_table(tmp_path):
+    (tmp_path / "mode.spice").write_text(".param fast=0\n")
     with pytest.raises(FitError, match="no such table"):
         fit_integrator.fit(tmp_path)
 
 
 def test_fit_refuses_a_garbled_table(tmp_path):
+    (tmp_path / "mode.spice").write_text(".param fast=0\n")
     (tmp_path / "integrator_ac.txt").write_text("frequency v(outv) v(outv)\n1.0 -2.18 zero\n2.0 -2.18 0.0\n")
     with pytest.raises(FitError, match="unreadable"):
         fit_integrator.fit(tmp_path)
 
 
 def test_fit_refuses_a_table_without_its_columns(tmp_path):
+    (tmp_path / "mode.spice").write_text(".param fast=0\n")
     rows = "\n".join(f"{f:.6e} -2.18 0.0" for f in FREQUENCY)
     (tmp_path / "integrator_ac.txt").write_text("frequency v(outv) v(outv)\n" + rows + "\n")
     with pytest.raises(FitError, match="no column i\\(vsigv\\)"):
@@ -147,12 +150,63 @@ def test_simulate_refuses_a_folder_without_models(tmp_path):
         fit_integrator.simulate(tmp_path)
 
 
+# drawn Miller capacitance over Ci in each mode; the squares are unequal so that a swap shows
+SQUARES = ("xcc y z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+           "xccs ccs z sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n"
+           "xci vm o sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85\n"
+           "xcif cif o sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85\n")
+
+
 def test_drawn_ratio_reads_the_squares_with_their_edge():
-    text = "xcc y z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\nxci vm o sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n"
-    assert fit_integrator.drawn_ratio(text) == pytest.approx((20.15 / 10.0) ** 2)
-    assert fit_integrator.drawn_ratio(text, "xci", "xcc") == pytest.approx((10.0 / 20.15) ** 2)
+    slow = (20.15 ** 2 + 10.0 ** 2) / 30.0 ** 2
+    fast = 20.15 ** 2 / (30.0 ** 2 + 5.0 ** 2)
+    assert fit_integrator.drawn_ratio(SQUARES, 0) == pytest.approx(slow, rel=1e-12)
+    assert fit_integrator.drawn_ratio(SQUARES, 1) == pytest.approx(fast, rel=1e-12)
+    assert fit_integrator.drawn_ratio(SQUARES, 0) / fit_integrator.drawn_ratio(SQUARES, 1) == pytest.approx(1.281, rel=1e-3)
+
+
+def test_drawn_ratio_of_the_cell_halves_in_the_fast_mode():
+    text = fit_integrator.CELL.read_text()
+    assert 0.2 < fit_integrator.drawn_ratio(text, 1) / fit_integrator.drawn_ratio(text, 0) < 0.5
 
 
 def test_drawn_ratio_fails_without_the_capacitor():
     with pytest.raises(fit_integrator.FitError, match="xci"):
-        fit_integrator.drawn_ratio("xcc y z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n")
+        fit_integrator.drawn_ratio("xcc y z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+                                   "xccs ccs z sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n", 0)
+    without_fast_ci = SQUARES.replace("xcif", "xcx")
+    assert fit_integrator.drawn_ratio(without_fast_ci, 0) > 0
+    with pytest.raises(fit_integrator.FitError, match="xcif"):
+        fit_integrator.drawn_ratio(without_fast_ci, 1)
+
+
+def test_drawn_ratio_refuses_a_mode_that_is_not_0_or_1():
+    with pytest.raises(fit_integrator.FitError, match="not 0 or 1"):
+        fit_integrator.drawn_ratio(SQUARES, 2)
+
+
+def test_ac_fit_holds_the_fast_mode_ratio(capsys):
+    ratio = fit_integrator.drawn_ratio(fit_integrator.CELL.read_text(), 1)
+    fast = dict(KNOWN, rin=14.8e3, ri=34.5e3, ci=5.0e-12, cc=ratio * 5.0e-12)
+    fitted = fit_integrator.fit_ac(FREQUENCY, *fit_integrator.response(fast, FREQUENCY), fast=1)
+    assert "drawn Miller" in capsys.readouterr().err
+    assert fitted["cc"] / fitted["ci"] == pytest.approx(ratio, rel=1e-9)
+    assert fitted["ri"] * fitted["ci"] == pytest.approx(34.5e3 * 5.0e-12, rel=1e-3)
+
+
+def test_read_mode_from_the_run_folder(tmp_path):
+    (tmp_path / "mode.spice").write_text(".param fast=1\n")
+    assert fit_integrator.read_mode(tmp_path) == 1
+    (tmp_path / "mode.spice").write_text(".param fast=0\n")
+    assert fit_integrator.read_mode(tmp_path) == 0
+
+
+def test_read_mode_refuses_a_missing_or_garbled_mode(tmp_path):
+    with pytest.raises(FitError, match="mode.spice"):
+        fit_integrator.read_mode(tmp_path)
+    (tmp_path / "mode.spice").write_text(".param fast=high\n")
+    with pytest.raises(FitError, match="not 0 or 1"):
+        fit_integrator.read_mode(tmp_path)
+    (tmp_path / "mode.spice").write_text("* nothing\n")
+    with pytest.raises(FitError, match="no mode"):
+        fit_integrator.read_mode(tmp_path)

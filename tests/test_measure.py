@@ -443,3 +443,123 @@ def test_rise_refuses_missing_baseline_and_empty_window():
         measure.rise(time, shaped(time, 0.1e-6, 0.4), 0.1e-6, 9e-6)
     with pytest.raises(measure.MeasureError):
         measure.rise(time, shaped(time, 2e-6, 0.4), 2e-6, 2e-6)
+
+
+# output sink demand
+
+SINK_DEVICE = "@m.xdut.xint{}.xcore.xm{}.msky130_fd_pr__{}[id]"
+
+
+def sink_table(folder, dips, sink=14e-6, fast_sink=0.0):
+    """Each stage's source current dips by the given amount in a shaped pulse; the sinks hold still."""
+    time = grid(20e-6, 10e-9)
+    names, columns = ["time", "i(vq)"], [time, trapezoid(time, 2e-6, 20e-15)]
+    for stage, dip in enumerate(dips, start=1):
+        names += [SINK_DEVICE.format(stage, "6", "pfet_01v8_lvt"), SINK_DEVICE.format(stage, "7", "nfet_01v8"),
+                  SINK_DEVICE.format(stage, "7f", "nfet_01v8")]
+        columns += [sink + fast_sink - 0.5e-6 - signals.shaped(time, 2e-6, dip), np.full_like(time, sink),
+                    np.full_like(time, fast_sink)]
+    write_table(folder / "sink.txt", names, columns)
+
+
+def test_sink_demand_known_answer():
+    source = np.array([14.0, 4.0, 10.0, 14.0]) * 1e-6
+    sink = np.full(4, 15e-6)
+    demand, held = measure.sink_demand(source, sink)
+    assert demand == pytest.approx(11e-6)
+    assert held == pytest.approx(15e-6)
+    assert measure.sink_margin_pct(demand, held) == pytest.approx(15 / 11 * 100 - 100)
+    assert measure.sink_margin_pct(-1e-6, held) is None
+
+
+def test_sink_demand_refuses_backward_and_garbled_currents():
+    with pytest.raises(measure.MeasureError):
+        measure.sink_demand(np.array([14e-6, -1e-6, 14e-6]), np.full(3, 15e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.sink_demand(np.array([14e-6, np.nan, 14e-6]), np.full(3, 15e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.sink_demand(np.array([14e-6, 14e-6]), np.full(3, 15e-6))
+
+
+def test_sink_post_on_known_stages(tmp_path):
+    sink_table(tmp_path, [5e-6, 0.0, 10e-6, 1e-6], sink=14e-6, fast_sink=16e-6)
+    figures = post.sink(tmp_path)
+    assert figures["sink_int1_ua"] == pytest.approx(30.0)
+    assert figures["demand_int3_ua"] == pytest.approx(10.5, rel=1e-3)
+    assert figures["demand_int2_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["sink_margin_pct"] == pytest.approx(30 / 10.5 * 100 - 100, rel=1e-3)
+
+
+def test_sink_post_takes_worst_in_either_order(tmp_path):
+    sink_table(tmp_path, [12e-6, 0.0, 6e-6, 0.0])
+    first = post.sink(tmp_path)["sink_margin_pct"]
+    sink_table(tmp_path, [6e-6, 0.0, 12e-6, 0.0])
+    assert first == pytest.approx(14 / 12.5 * 100 - 100, rel=1e-3)
+    assert post.sink(tmp_path)["sink_margin_pct"] == pytest.approx(first, rel=1e-6)
+
+
+def test_sink_post_fails_without_a_stage(tmp_path):
+    sink_table(tmp_path, [5e-6, 0.0, 10e-6])
+    with pytest.raises(WaveError):
+        post.sink(tmp_path)
+    assert post.main(["pulse", str(tmp_path)]) == 1
+
+
+# mode change
+
+def mode_table(folder, rise_tau=1e-6, fall_tau=2e-6, shift=5e-3, lead=0.0):
+    """Pin high from 5 to 45 us; the output's fall transient starts lead seconds before the pin crosses."""
+    time = grid(85e-6, 10e-9)
+    pin = np.where((time > 5e-6) & (time < 45e-6), 1.8, 0.0)
+    out = np.full_like(time, 0.9)
+    after_rise = (time > 5e-6) & (time < 45e-6 - lead)
+    out[after_rise] += shift + 0.3 * np.exp(-(time[after_rise] - 5e-6) / rise_tau)
+    after_fall = time >= 45e-6 - lead
+    out[after_fall] -= 0.3 * np.exp(-(time[after_fall] - (45e-6 - lead)) / fall_tau)
+    write_table(folder / "mode_change.txt", ["time", "v(fast)", "v(out)"], [time, pin, out])
+
+
+def test_edges_of_a_logic_signal():
+    time = grid(10e-6, 10e-9)
+    pin = np.where((time > 2e-6) & (time < 7e-6), 1.8, 0.0)
+    found = measure.edges(time, pin)
+    assert [direction for _, direction in found] == [1, -1]
+    assert found[0][0] == pytest.approx(2e-6, abs=20e-9)
+    assert found[1][0] == pytest.approx(7e-6, abs=20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, 0.1 * pin)
+
+
+def test_mode_change_post_known_settling(tmp_path):
+    mode_table(tmp_path, rise_tau=1e-6, fall_tau=2e-6)
+    figures = post.mode_change(tmp_path)
+    assert figures["settle_4mv_rise_us"] == pytest.approx(np.log(0.3 / 4e-3), rel=1e-2)
+    assert figures["settle_4mv_fall_us"] == pytest.approx(2 * np.log(0.3 / 4e-3), rel=1e-2)
+    assert figures["settle_0p4mv_fall_us"] == pytest.approx(2 * np.log(0.3 / 0.4e-3), rel=1e-2)
+    assert figures["settle_4mv_us"] == figures["settle_4mv_fall_us"]
+    assert figures["baseline_shift_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_mode_change_post_reads_the_level_before_the_edge_feeds_through(tmp_path):
+    # the pin's drive couples into the output a few tens of ns before the pin crosses mid-supply
+    mode_table(tmp_path, rise_tau=1e-6, fall_tau=2e-6, lead=40e-9)
+    figures = post.mode_change(tmp_path)
+    assert figures["settle_4mv_rise_us"] == pytest.approx(np.log(0.3 / 4e-3), rel=1e-2)
+    assert figures["settle_4mv_fall_us"] == pytest.approx(2 * np.log(0.3 / 4e-3), rel=1e-2)
+    assert figures["baseline_shift_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_mode_change_post_takes_worse_direction_in_either_order(tmp_path):
+    mode_table(tmp_path, rise_tau=2e-6, fall_tau=1e-6)
+    figures = post.mode_change(tmp_path)
+    assert figures["settle_4mv_us"] == figures["settle_4mv_rise_us"]
+    assert figures["settle_4mv_us"] == pytest.approx(2 * np.log(0.3 / 4e-3), rel=1e-2)
+
+
+def test_mode_change_post_refuses_a_pin_that_never_falls(tmp_path):
+    time = grid(85e-6, 10e-9)
+    pin = np.where(time > 5e-6, 1.8, 0.0)
+    write_table(tmp_path / "mode_change.txt", ["time", "v(fast)", "v(out)"], [time, pin, np.full_like(time, 0.9)])
+    with pytest.raises(measure.MeasureError):
+        post.mode_change(tmp_path)
+    assert post.main(["mode_change", str(tmp_path / "absent")]) == 1

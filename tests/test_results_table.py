@@ -74,8 +74,6 @@ model_peak_mv = 395.2
 model_peaking_us = 1.93358
 transistor_peak_mv = 395.461
 transistor_peaking_us = 1.93717
-model_inl8_pct = 0.0214379
-transistor_inl8_pct = 0.031952
 inl64_pct = 0.0243692
 """
 
@@ -85,10 +83,31 @@ def test_model_table_reads_each_corner_log(tmp_path):
         (tmp_path / corner).mkdir()
         (tmp_path / corner / "command.log").write_text(LOG)
     text = results_table.model_table(tmp_path, ["ss_hot", "tt"])
-    assert text.splitlines()[2].startswith("| ss_hot | 395.5 | 395.2 | -0.07 | 1.937 | 1.934 | 0.032 | 0.021 | 0.024 |")
+    assert text.splitlines()[2].startswith("| ss_hot | 395.5 | 395.2 | -0.07 | 1.937 | 1.934 | 0.024 |")
     (tmp_path / "tt" / "command.log").write_text(LOG.replace("inl64_pct = 0.0243692\n", ""))
     with pytest.raises(results_table.TableError, match="inl64_pct"):
         results_table.model_table(tmp_path, ["tt"])
     (tmp_path / "tt" / "command.log").write_text("model_peak_mv = lots\n")
     with pytest.raises(results_table.TableError, match="unreadable"):
         results_table.model_table(tmp_path, ["tt"])
+
+
+def test_values_of_a_row_with_a_parameter_are_keyed_by_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "peaking_time_fast,tt fast=1,0.967,us,extracted\n"
+                    "peaking_time,tt,1.938,us,extracted\n"
+                    "baseline_fast,\"tt fast=1, 30 samples\",60.1,mV,extracted\n")
+    values = results_table.read_values(path)
+    assert values[("peaking_time_fast", "tt")] == 0.967
+    assert values[("peaking_time", "tt")] == 1.938
+    assert values[("baseline_fast", "tt")] == 60.1
+
+
+def test_row_corners_from_the_configuration(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[corner]]\nname = "extra_1v7"\n[[spec]]\nname = "a"\ncorners = ["tt"]\n[[spec]]\nname = "b"\n')
+    assert results_table.row_corners("a", path) == ["tt"]
+    assert results_table.row_corners("b", path) == results_table.CORNERS + ["extra_1v7"]
+    with pytest.raises(results_table.TableError):
+        results_table.row_corners("c", path)

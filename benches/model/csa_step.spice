@@ -8,6 +8,12 @@ vsupply vdd 0 {vdd}
 vrefsource vrefsource 0 {vref}
 rref vrefsource vref 1k
 
+* mode pin and its buffer, in the mode of the run
+.include mode.spice
+vfastsource fastsource 0 {fast*vdd}
+rfast fastsource fast 1k
+xmode fast fast_on fast_n vdd 0 mode_buffer
+
 * strip and its charge, 10 ns with 2 ns edges
 cdet in 0 10p
 vq in q 0
@@ -15,11 +21,11 @@ iq q 0 dc 0 pulse(0 2.5u 0.5u 2n 2n 6n 1)
 
 * block with its bias and the first integrator as its load
 xbias ib_fe ib_i1 ib_i2 ib_i3 ib_i4 vdd 0 bias
-xcsa in csa pz ref1 vref ib_fe vdd 0 csa_pz
+xcsa in csa pz ref1 vref fast_on fast_n ib_fe vdd 0 csa_pz
 vload pz pzload 0
-xint1 pzload o1 ref1 ib_i1 vdd 0 integrator
-* next stage's input resistor at its nominal value
-rnext o1 vref 45k
+xint1 pzload o1 ref1 fast_on fast_n ib_i1 vdd 0 integrator
+* next stage's input resistor at its nominal value, 45 kOhm slow and 14.8 kOhm fast
+rnext o1 vref {45k + fast*(14.8k - 45k)}
 
 * The unused sinks of the bias cell are tied to the supply to avoid floating drains.
 vspare2 ib_i2 vdd 0

@@ -1,6 +1,6 @@
 # nephos-shaper
 
-nephos-shaper is one readout channel for a silicon strip on SKY130, built at transistor level. A folded-cascode charge-sensitive amplifier (CSA) with one PMOS input transistor and a res_high_po feedback resistor is followed by a pole-zero differentiator and four identical direct-coupled real-pole integrators, which form a pseudo-Gaussian CR-RC^4 shaper. A 20 fC charge on a 10 pF strip gives about 400 mV at the output, peaking about 1.9 us after the charge arrives, from one 1.8 V supply (1.7 to 1.9 V, -20 to 85 C). A dummy preamplifier and a reference divider let the chain idle at the external reference `vref`, and a beta multiplier with start-up biases every block. The charge amplifier and pole-zero core is drawn, passes DRC and LVS, and is simulated as extracted in every channel testbench.
+nephos-shaper is one readout channel for a silicon strip on SKY130, built at transistor level. A folded-cascode charge-sensitive amplifier (CSA) with one PMOS input transistor and a res_high_po feedback resistor is followed by a pole-zero differentiator and four identical direct-coupled real-pole integrators, which form a pseudo-Gaussian CR-RC^4 shaper. A 20 fC charge on a 10 pF strip gives about 400 mV at the output, peaking about 1.9 us after the charge arrives, from one 1.8 V supply (1.7 to 1.9 V, -20 to 85 C). The static CMOS input `fast` selects a second shaping time: with it high the pulse peaks about 0.97 us after the charge, at the same gain. A dummy preamplifier and a reference divider let the chain idle at the external reference `vref`, and a beta multiplier with start-up biases every block. The charge amplifier and pole-zero core is drawn, passes DRC and LVS, and is simulated as extracted in every channel testbench.
 
 ```
 strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2 --> int3 --> int4 --> out
@@ -8,6 +8,8 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
                                                                   ref1      vref     vref     vref
           dummy CSA --> follower --> vdum --> divider to vref --> ref1
           bias: five 5 uA outputs (csa_pz, int1 to int4)
+          fast --> mode buffer --> fast_on, fast_n: fast legs of Rin, Ri and Ci in int1 to int4,
+                                   half of each Miller capacitor, a second output sink, divider twins
 ```
 
 The datasheet (doc/datasheet.md) gives the ports, the operating conditions, the design choices and the results at every corner.
@@ -66,7 +68,7 @@ The picture is drawn by `make layout-plot`. The input row with its two guard rin
 
 | target | content |
 |---|---|
-| `make BENCH CORNER=ss_hot` | one testbench at one corner: pulse, linearity, noise, baseline, power, csa_loop, dummy_loop, integrator_loop, startup |
+| `make BENCH CORNER=ss_hot FAST=1` | one testbench at one corner, with `FAST=1` in the fast mode: pulse, linearity, noise, baseline, power, csa_loop, dummy_loop, integrator_loop, startup, switches, mode_change |
 | `make signoff` | the whole sign-off of every configuration, then the open items |
 | `make crossings` | the grid testbenches at all 100 points, into doc/crossings.rst |
 | `make spread` | the peaking-time spread by term, into doc/crossings.rst |
@@ -74,7 +76,7 @@ The picture is drawn by `make layout-plot`. The input row with its two guard rin
 | `make noise-breakdown CORNER=ss_hot` | equivalent noise charge by source, into build/noise |
 | `make baseline-long` | the baseline under 200 mismatch samples at tt and ss_cold |
 | `make layout`, `make extract`, `make layout-plot` | the drawn core's GDS, its extracted netlist and wiring report, and its picture |
-| `make model`, `make model-bench CORNER=tt`, `make model-sweep CORNER=tt` | the Verilog-A model, its testbench at one corner, and its 64-charge sweep |
+| `make model`, `make model-bench CORNER=tt FAST=1`, `make model-sweep CORNER=tt FAST=1` | the Verilog-A model, its testbench at one corner in one mode, and its 64-charge sweep |
 | `make datasheet-runs`, `make datasheet-plots`, `make plots` | the datasheet's testbenches and plots |
 | `make test` | the tests of the project's own code |
 

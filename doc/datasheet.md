@@ -6,6 +6,8 @@ nephos-shaper is one readout channel for a silicon strip detector on SKY130. A c
 
 Electrons collected on `in` (an n-in-p strip) pull the CSA input down, and the CSA output `x` steps up by the charge over the feedback capacitance. A PMOS source follower buffers `x` to `csa`, about 0.45 V higher. The feedback resistor Rf returns `x` to its idle level with a time constant of about 1.5 us. The pole-zero network (Rpz in parallel with Cpz) turns that decay into a current step into the first integrator's input resistor Rin, so that the tail of the CSA pulse is cancelled and no undershoot follows. Each integrator is an inverting amplifier with gain g = Ri/Rin and a real pole at tau = Ri*Ci. After four inversions the output pulse is positive.
 
+The `fast` pin selects the second shaping time. Driven high, it adds parallel legs to Rin and Ri and a capacitor to Ci in each integrator, so tau falls from 0.370 to 0.179 us, and the pulse peaks about 0.97 us after the charge at the same gain. The CSA and the pole-zero network are the same in both modes. Section Fast mode gives its results.
+
 The chain is DC-coupled from the CSA to the output. A dummy CSA, a tenth of the real one with its own follower, sets the first integrator's reference `ref1` through a divider, so that the output idles at `vref` and only the mismatch between the two amplifiers reaches it. A beta multiplier with a start-up circuit biases every block.
 
 ```
@@ -40,6 +42,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 | in | input | strip, DC-coupled; collected electrons give a positive output pulse |
 | out | output | shaped pulse, idles at `vref`, drives 2 pF |
 | vref | input | half-supply reference; the reference divider returns about 5 uA into it, and the testbenches feed it through 1 kOhm |
+| fast | input | static CMOS level; low for the 2 us peaking time, high for about 1 us. About 25 fF of load; the testbenches drive it through 1 kOhm |
 | vdd | supply | 1.7 to 1.9 V; the input transistor's source, so keep it quiet |
 | vss | supply | ground and substrate |
 
