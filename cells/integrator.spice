@@ -39,10 +39,11 @@ xm6 oa y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=9 ad=14.5 as=14.5 pd=10
 * 14 unit fingers, 13 uA at tt and 11 uA with high resistors, for the slow legs' negative swing
 xm7 oa nb vss vss sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 * fast sink
-* The fast legs draw up to 23 uA on stage 3's negative swing, so 16 more unit fingers join
-* xm7 in the fast mode. The switch sits in the source, where nothing swings.
-xm7f oa nb sf vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-* 16 mV at 16 uA and ss_cold
+* The fast legs draw up to 24 uA on stage 3's negative swing, so 20 more unit fingers join
+* xm7 in the fast mode, for 20% to spare at sf, high resistors, low MIM, -20 C and 1.7 V,
+* where the bias is weakest. The switch sits in the source, where nothing swings.
+xm7f oa nb sf vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+* 20 mV at 20 uA and ss_cold
 xsf sf fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * Miller cap, 6.1 pF in two halves, sized with xrz for phase margin at ss_cold and ff_hot
 xcc y z sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8

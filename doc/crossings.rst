@@ -22,8 +22,9 @@ Running the grid
 nephos/crossings.py. That file includes signoff/nephos.toml, so it carries the
 sign-off's rows of both modes, and a grid point that is also a corner of the
 sign-off must agree with it. The target then runs the pulse, noise, baseline,
-csa_loop, dummy_loop, integrator_loop and startup testbenches at every point
-through ``signoff sim``, with the drawn core as extracted, in two calls:
+csa_loop, dummy_loop, integrator_loop, startup and mode_change testbenches at
+every point through ``signoff sim``, with the drawn core as extracted, in two
+calls:
 
 - The first call runs every testbench in the slow mode and, for the testbenches
   that a fast row reads (pulse, noise and integrator_loop), in the fast mode too.
@@ -35,9 +36,11 @@ through ``signoff sim``, with the drawn core as extracted, in two calls:
 The baseline is taken without mismatch, so its column is the nominal offset and
 no row is judged on it. The target writes the tables below for each mode, and it
 fails when its count of points outside a row differs from the count that the
-sign-off prints for that row in its own mode. The sink margin column appears once
-the pulse testbench prints ``sink_margin_pct``, and until then its rows are
-listed as not printed yet. The grid is not part of CI.
+sign-off prints for that row in its own mode. The mode_change testbench drives
+the pin itself, so it runs once, in the first call. The grid is not part of CI.
+``python -m nephos.crossings --reuse`` writes the tables again from the logs
+that the last run left in build/crossings, for a change of the sign-off's
+corners that leaves the design alone.
 
 To try a change on a few points, give the points and another document, so that
 the committed tables stay as they are::
@@ -103,9 +106,12 @@ Thin points
 
 Each grid point where a row comes within 2% of its limit (3 degrees for a phase
 margin) must be a corner of the sign-off, so that CI judges the row there. The
-sign-off runs its fast rows at every one of its corners, so a corner covers a
-thin point of either mode. The tables give the corner of signoff/nephos.toml or
-of its includes that matches each point.
+slow rows run at every corner of the sign-off. The fast rows run at the
+specification's five corners and at the fast mode's own thin points, which
+their lists of corners in signoff/nephos.toml name, because the slow mode's
+thin points are not thin in the fast mode. The tables give the corner of
+signoff/nephos.toml or of its includes that matches each point and that every
+thin row there is judged at.
 
 Slow mode
 ~~~~~~~~~

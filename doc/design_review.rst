@@ -541,9 +541,10 @@ Review of the crossing, shaping-time and array plan
 ---------------------------------------------------
 
 The plan's sections on the crossings, the shaping-time select and the
-eight-channel array were reviewed by hand calculation. F1 to F4 belong to
-parts that are not built yet (signoff/pending lists both), so their tests do
-not exist yet.
+eight-channel array were reviewed by hand calculation. F1 and F2 are built
+with the shaping-time select. F3 and F4 belong to the array, which is not
+built yet (eight_channel_array in signoff/pending), so their tests do not
+exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -558,16 +559,25 @@ not exist yet.
      - With 1 us nominal and the slow mode's spread, the fast peaking
        reaches about 1.33 us at ff, high passives, 85 C and 1.7 V.
      - blocks the fast peaking row
-     - Waits for the shaping-time select: centre the fast mode at 0.954 us
-       from the simulated fast pulse.
-     - Not built (second_shaping_time in signoff/pending).
+     - The fast mode is set from the simulated fast pulse, at 0.967 us at
+       tt (g = 2.33, tau = 0.179 us, 0.48 of the slow tau), with half of
+       each Miller capacitor dropped so that the opamps keep up.
+     - Row peaking_time_fast at the sign-off's corners, and the fast grid
+       and its own spread table in doc/crossings.rst
+       (FAST_PEAKING_RANGE).
    * - F2
      - Switching Cpz puts a differentiated copy of the CSA step into a
        reference or adds a pole.
      - blocks fast gain and undershoot
-     - Waits for the shaping-time select: Rin and Ri switched at the
-       integrator's virtual ground, with twins in the divider.
-     - Not built (second_shaping_time).
+     - Rpz, Cpz and the core stay as they are. Rin and Ri get parallel
+       legs switched at the integrator's virtual ground, Ci a switched
+       1.44 pF, and the divider twins switched at ``ref1``. The fast Ci's
+       free plate is shorted to ``o`` in the slow mode, where it first put
+       a copy of ``o1`` into ``ref1`` (note
+       ``integrator-fast-ci-parking``).
+     - Rows conversion_gain_fast and undershoot_fast at the sign-off's
+       corners. The array run in the fast mode waits for the array
+       (eight_channel_array in signoff/pending).
    * - F3
      - A peak detector reset to ``vref`` and one shared threshold ignore
        each channel's own baseline.
@@ -657,3 +667,50 @@ sinks; the pole-zero tracking with Rpz at 0.69 um and Rf at 0.35 um (a tail of
 0.17% of the peak); the divider's tracking of the chain over the corners; the
 wide legs' poly capacitance at the virtual ground; the element values and the
 peaking range; and the power and output-stage currents.
+
+Review of the built channel after the grid
+------------------------------------------
+
+The channel as it left the grid work and the plan's sections on the
+shaping-time select and the array were read again, by hand calculation and one
+scratch transient of two integrator cells with the fast legs. K1 belongs to the
+shaping-time select. K2 and K3 belong to the array and its logic, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - K1
+     - The integrator's class A output stage sinks about 13 uA at tt, less
+       than the 17 to 23 uA that the fast legs draw on stage 3's negative
+       swing at 20 fC.
+     - blocks the fast mode's gain, nonlinearity, swing and model rows
+     - A second sink of 16 units joins in the fast mode (31.2 uA of sink at
+       tt against 14.7 uA in the slow mode). The pulse testbench prints each
+       stage's sink current and its largest negative demand, 18.8 uA at tt
+       for stage 3 in the fast mode, a margin of 61%.
+     - Rows sink_margin and sink_margin_fast (at least 20%) at the
+       sign-off's corners, and the sink margin column of both grids in
+       doc/crossings.rst (SINK_GRID).
+   * - K2
+     - Armed peak detectors keep the largest noise excursion since re-arm,
+       about 4 mV after 10 ms.
+     - blocks the held-value budget at low rates
+     - Waits for the array: detectors in reset while armed, released
+       together by an OR of the raw hits.
+     - Not built (eight_channel_array in signoff/pending).
+   * - K3
+     - A pedestal read once at start-up does not hold over temperature and
+       supply, and a 20 us blanking after a mode change leaves 4 mV.
+     - blocks the held-value budget within the ranges
+     - Waits for the array: pedestals read after every readout, and
+       blanking after a ``fast`` change from the 0.4 mV settling time. The
+       mode-change testbench prints that time (MODE_CHANGE_04).
+     - The mode_change row and testbench at every sign-off corner. The
+       logic's blanking is not built (eight_channel_array).

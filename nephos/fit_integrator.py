@@ -68,7 +68,9 @@ STARTS_GM2 = (30e-6, 100e-6, 300e-6)
 # The bound only refuses a fit that missed the stage altogether. How well the model
 # follows the transistors is judged on the channel's 20 fC peak, and a broken stage
 # still needs its model so that the channel's figures show the break.
-FIT_TOP = 5e6
+# The fast mode's loops cross near 10 MHz, where the model's two stages no longer follow
+# the cell, so its fit stops lower, so that the misfit above does not pull the pulse band.
+FIT_TOP = {0: 5e6, 1: 3e6}
 CHECK_BAND = (1e3, 2e6)
 CHECK_GAIN = 5e-2
 CHECK_PHASE_DEG = 5.0
@@ -165,9 +167,9 @@ def fit_ac(frequency, gain, admittance, summing, impedance, *, fast):
     if not all(np.all(np.isfinite(values)) and np.all(values != 0) for values in arrays):
         raise FitError("an AC response holds a zero or a non-finite value")
     miller_over_ci = drawn_ratio(CELL.read_text(), fast)
-    band = frequency <= FIT_TOP
+    band = frequency <= FIT_TOP[fast]
     if frequency[0] > 100 or np.count_nonzero(band) < 20:
-        raise FitError(f"the AC run must start at 100 Hz or lower and hold twenty points up to {FIT_TOP / 1e6:g} MHz")
+        raise FitError(f"the AC run must start at 100 Hz or lower and hold twenty points up to {FIT_TOP[fast] / 1e6:g} MHz")
     gain, admittance, summing, impedance = (values[band] for values in arrays[1:])
     frequency = frequency[band]
 

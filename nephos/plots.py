@@ -17,45 +17,36 @@ from .waves import WaveError, column, read_table  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
 
-def pulse_corners(runs, target):
+def pulses(folders, target, title, span):
+    """Pulses of the given run folders against the time from their charge, each less its baseline."""
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in CORNERS:
-        path = runs / "pulse" / corner / "pulse.txt"
-        table = read_table(path)
-        time = column(table, "time")
-        _, arrival = one_pulse(time, column(table, "i(vq)"))
-        out = column(table, "v(out)")
-        base = out[time < arrival][-1]
-        axes.plot((time - arrival) * 1e6, (out - base) * 1e3, label=corner, linewidth=1.2)
-    axes.set_xlim(-1, 12)
-    axes.set_xlabel("time from charge arrival (us)")
-    axes.set_ylabel("output less baseline (mV)")
-    axes.set_title("20 fC at 10 pF, transistor channel with the core extracted", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target, metadata={"Software": "nephos/plots.py from the pulse runs of signoff run"})
-    plt.close(figure)
-
-
-def pulse_modes(runs, target, corner="tt"):
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for fast, name in [(False, "slow, fast pin low"), (True, "fast, fast pin high")]:
-        table = read_table(run_folder(runs / "pulse", corner, fast) / "pulse.txt")
+    for name, folder in folders:
+        table = read_table(folder / "pulse.txt")
         time = column(table, "time")
         _, arrival = one_pulse(time, column(table, "i(vq)"))
         out = column(table, "v(out)")
         base = out[time < arrival][-1]
         axes.plot((time - arrival) * 1e6, (out - base) * 1e3, label=name, linewidth=1.2)
-    axes.set_xlim(-1, 8)
+    axes.set_xlim(-1, span)
     axes.set_xlabel("time from charge arrival (us)")
     axes.set_ylabel("output less baseline (mV)")
-    axes.set_title(f"20 fC at 10 pF in both modes at {corner}, core extracted", fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target, metadata={"Software": "nephos/plots.py from the pulse runs of signoff run"})
     plt.close(figure)
+
+
+def pulse_corners(runs, target):
+    pulses([(corner, runs / "pulse" / corner) for corner in CORNERS], target,
+           "20 fC at 10 pF, transistor channel with the core extracted", 12)
+
+
+def pulse_modes(runs, target, corner="tt"):
+    pulses([(name, run_folder(runs / "pulse", corner, fast))
+            for fast, name in [(False, "slow, fast pin low"), (True, "fast, fast pin high")]],
+           target, f"20 fC at 10 pF in both modes at {corner}, core extracted", 8)
 
 
 def mode_change(runs, target, corner="tt"):

@@ -143,11 +143,27 @@ The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip 
 
 The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.43 fC at the input at tt, and 10.39 to 10.49 fC over the eleven corners of the sign-off (startup testbench, transistor channel with the core as extracted, in the clean-clone run named in the results section). Each uV of supply noise in the shaper's band therefore adds about 65 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up and the output settles within 10 mV of its baseline 145 us after the end of the supply ramp at tt, and within 263 us at every corner (results table). The channel draws 1.239 mW (688 uA) from 1.8 V at tt (power testbench, same run).
 
+## Fast mode
+
+With `fast` high the channel peaks about 0.97 us after the charge at tt, at the same gain. Each integrator then runs with Rin 14.8 kOhm, Ri 34.5 kOhm (g = 2.33) and Ci 5.2 pF (tau = 0.179 us), half of its Miller capacitor, and a second output sink, because the lower resistances draw up to twice the current on stage 3's negative swing. The CSA, the pole-zero network and the drawn core are the same in both modes, and the reference divider switches twins of its strings with the same pin, so the output idles at `vref` in both modes. The design is described in doc/design_changes.rst, section Shaping-time select.
+
+![20 fC in both modes at tt](pulse_modes.png)
+
+FAST_TABLE
+
+FAST_TEXT
+
+### Changing the mode
+
+Change `fast` only while the channel idles. The mode-change testbench drives the pin through 1 kOhm with 10 ns edges and holds each state for 60 us. MODE_CHANGE_TEXT
+
+![The idle output while the pin toggles](mode_change.png)
+
 ## Verilog-A model
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci, and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, and compares the model with the transistor channel on the 20 fC pulse and on the eight amplitudes of the linearity testbench. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.11% on the 20 fC peak at every corner of the sign-off, and its peaking time within 0.01 us (table in section Dynamic range).
+The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci in each mode (the slow mode's 6.1 pF against 3.76 pF, the fast mode's 3.05 pF against 5.2 pF), the fitted band of the integrator's AC run (up to 5 MHz in the slow mode and 3 MHz in the fast mode, note `model-fast-fit-band`), and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, compares the model with the transistor channel on the 20 fC pulse, and runs the 64-charge sweep through the model. It runs in the mode that the run gives (`at = {fast = 1}` on a row, or `FAST=1` with make), and fits each mode from block runs in that mode. The transistors' own linearity comes from the linearity testbench, which the sign-off runs at the corners of its rows in both modes, so the model testbench does not run it again. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.11% on the 20 fC peak at every corner of the sign-off, and its peaking time within 0.01 us (table in section Dynamic range).
 
 The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so the transistors leave 1% nonlinearity at 34 fC at tt (section Dynamic range) and the model reads linear further. Its CSA does not clip at `x`, and the review of the model estimates that it recovers from a large overload faster than the transistors do. No committed testbench runs the model beyond 20 fC or through an overload. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
