@@ -156,8 +156,9 @@ less with the supply (note ``channel-peaking-spread``, which also records the
 attempts).
 
 ``make spread`` gives the same terms for the fast mode at its own ends, against
-its own window of 0.7 to 1.3 us. The shortest and longest fast-mode peaking times
-were found at the same two points as in the slow mode.
+its own window of 0.7 to 1.3 us. It takes each mode's shortest and longest
+peaking time from the last grid run, because the two modes do not end at the
+same points.
 
 Slow mode
 ~~~~~~~~~

@@ -259,8 +259,8 @@ opamps take a larger share of the shorter pulse.
      - one half parked with both plates at ``z``, its switch at ``y``
    * - output sink
      - 14 units
-     - 30 units
-     - 16 more units, switched in their source
+     - 34 units
+     - 20 more units, switched in their source
    * - g and tau
      - 2.183 and 0.370 us
      - 2.33 and 0.179 us
@@ -278,10 +278,18 @@ review's case F1 expected.
 
 The output stage stays class A. The fast legs load stage 3 with about
 11 kOhm, so its negative swing at 20 fC asks up to 19 uA of the sink at tt,
-more than the slow sink's 14.7 uA. A second sink of 16 units joins in the fast
-mode, and its switch sits in the source. The pulse testbench prints each
+more than the slow sink's 14.7 uA. A second sink of 20 units joins in the fast
+mode, and its switch sits in the source. Sixteen units were first tried, and
+left too little at high resistors and -20 C, where the bias current is lowest
+(note ``integrator-fast-sink-corners``). The pulse testbench prints each
 stage's sink current and its largest negative demand, and the rows
 sink_margin and sink_margin_fast hold 20% over it in both modes.
+
+Each capacitor switch carries its capacitor with an on-resistance under a
+hundredth of its mode's tau at ss, -20 C and 1.7 V, with the kit's largest MIM
+density. The switches testbench prints both products, and the rows
+switch_time_constant_fast and switch_time_constant_slow hold them (note
+``integrator-mode-switch-resistance``, where the first sizes missed).
 
 The reference divider's strings get the same fast legs and switches as the
 integrator, switched at ``ref1``, so the divider's ratio equals the chain's in

@@ -691,10 +691,12 @@ built yet.
        than the 17 to 23 uA that the fast legs draw on stage 3's negative
        swing at 20 fC.
      - blocks the fast mode's gain, nonlinearity, swing and model rows
-     - A second sink of 16 units joins in the fast mode (31.2 uA of sink at
+     - A second sink of 20 units joins in the fast mode (SINK_TT uA of sink at
        tt against 14.7 uA in the slow mode). The pulse testbench prints each
-       stage's sink current and its largest negative demand, 18.8 uA at tt
-       for stage 3 in the fast mode, a margin of 61%.
+       stage's sink current and its largest negative demand, SINK_DEMAND_TT uA at tt
+       for stage 3 in the fast mode, a margin of SINK_MARGIN_TT%. A first
+       sink of 16 units left 9.7% at sf_rhigh_clow_cold_1v7 (note
+       ``integrator-fast-sink-corners``).
      - Rows sink_margin and sink_margin_fast (at least 20%) at the
        sign-off's corners, and the sink margin column of both grids in
        doc/crossings.rst (SINK_GRID).

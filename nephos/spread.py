@@ -14,13 +14,13 @@ from .waves import WaveError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "spread"
-SHORT, LONG = "ss_low_cold_1v9", "ff_high_hot_1v7"
 WINDOWS = {"slow": (1.4, 2.6), "fast": (0.7, 1.3)}
+GRID_RUNS = ROOT / "build" / "crossings" / "rows"
 
 # each term as the end point against the point that differs from it in one axis
 TERMS = [
-    ("supply, 1.7 against 1.9 V", "ss_low_cold_1v7", "ff_high_hot_1v9"),
-    ("transistor corner with the leg width, against tt", "tt_low_cold_1v9", "tt_high_hot_1v7"),
+    ("supply, 1.7 against 1.9 V", lambda point: point[:-3] + {"1v7": "1v9", "1v9": "1v7"}[point[-3:]]),
+    ("transistor corner with the leg width, against tt", lambda point: "tt" + point[2:]),
 ]
 WIDTHS = [(0.35, "Rf"), (0.69, "Rpz, Rz"), (2.85, "Rin, Ri, divider, bias resistor")]
 POLYCD = {"ss": 5.5e-9, "ff": -5.5e-9}
@@ -84,25 +84,49 @@ def simulate(bench, points):
     return {mode: figures[mode][bench] for mode in crossings.MODES}
 
 
+def ends(peaking):
+    """The grid points of the shortest and the longest peaking time of one mode."""
+    if not peaking:
+        raise SpreadError("no peaking times to find the ends in")
+    return min(peaking, key=peaking.get), max(peaking, key=peaking.get)
+
+
+def grid_ends(path=GRID_RUNS / "crossings.log"):
+    """Each mode's ends, from the pulse figures of the last make crossings."""
+    try:
+        figures, _ = crossings.parse(path.read_text())
+    except OSError as error:
+        raise SpreadError(f"run make crossings first: {error}") from None
+    found = {}
+    for mode in crossings.MODES:
+        pulse = figures.get(mode, {}).get("pulse", {})
+        if len(pulse) < 100:
+            raise SpreadError(f"the grid run holds {len(pulse)} {mode} pulses, not the whole grid")
+        found[mode] = ends({point: values["peaking_us"] for point, values in pulse.items()})
+    return found
+
+
 def run_folder(point, mode):
     return OUT / "spec" / "pulse" / (point if mode == "slow" else f"{point}_fast_1")
 
 
-def table(mode, pulse, loop):
+def table(mode, pulse, loop, short_point, long_point):
     """The spread's terms in one mode, as the document's text."""
     low, high = WINDOWS[mode]
     rise = {point: rise_ns(*(column(read_table(run_folder(point, mode) / "pulse.txt"), name)
-                             for name in ("time", "v(xdut.csa)"))) for point in (SHORT, LONG)}
+                             for name in ("time", "v(xdut.csa)"))) for point in (short_point, long_point)}
     peaking = {point: figures["peaking_us"] for point, figures in pulse.items()}
-    short, long = peaking[SHORT], peaking[LONG]
-    rows = [["span", f"{short:.4f} us at {SHORT}", f"{long:.4f} us at {LONG}"],
+    short, long = peaking[short_point], peaking[long_point]
+    rows = [["span", f"{short:.4f} us at {short_point}", f"{long:.4f} us at {long_point}"],
             ["margin to the window", f"{100 * (short / low - 1):.2f} %", f"{100 * (1 - long / high):.2f} %"]]
-    for name, short_other, long_other in TERMS:
-        at_short, at_long = stretch(short, peaking[short_other], long, peaking[long_other])
+    for name, neighbour in TERMS:
+        at_short, at_long = stretch(short, peaking[neighbour(short_point)], long, peaking[neighbour(long_point)])
         rows.append([name, f"{at_short:+.2f} %", f"{at_long:+.2f} %"])
-    delays = {point: crossover_delay_ns([loop[point][f"unity_gain_int{k}_mhz"] for k in range(1, 5)]) for point in (SHORT, LONG)}
-    rows.append(["integrator crossover delay, sum of 1/(2 pi f)", f"{delays[SHORT]:.1f} ns", f"{delays[LONG]:.1f} ns"])
-    rows.append(["CSA 10 to 90 % rise", f"{rise[SHORT]:.1f} ns", f"{rise[LONG]:.1f} ns"])
+    delays = {point: crossover_delay_ns([loop[point][f"unity_gain_int{k}_mhz"] for k in range(1, 5)])
+              for point in (short_point, long_point)}
+    rows.append(["integrator crossover delay, sum of 1/(2 pi f)", f"{delays[short_point]:.1f} ns",
+                 f"{delays[long_point]:.1f} ns"])
+    rows.append(["CSA 10 to 90 % rise", f"{rise[short_point]:.1f} ns", f"{rise[long_point]:.1f} ns"])
     for width, legs in WIDTHS:
         rows.append([f"res_high_po width offset at w {width:g} um ({legs}), kit formula",
                      f"{width_offset_pct(width, POLYCD['ss']):+.2f} % of R at ss", f"{width_offset_pct(width, POLYCD['ff']):+.2f} % at ff"])
@@ -115,12 +139,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="print the peaking-time spread by term in both modes")
     parser.parse_args(argv)
     try:
-        points = [SHORT, LONG] + [name for _, short, long in TERMS for name in (short, long)]
+        found = grid_ends()
+        for mode, (short, long) in found.items():
+            print(f"{mode} mode: shortest peaking at {short}, longest at {long}", flush=True)
+        ends_points = sorted({point for pair in found.values() for point in pair})
+        points = sorted(set(ends_points) | {neighbour(point) for point in ends_points for _, neighbour in TERMS})
         pulse = simulate("pulse", points)
-        loop = simulate("integrator_loop", [SHORT, LONG])
+        loop = simulate("integrator_loop", ends_points)
         document = crossings.DOCUMENT.read_text()
         for mode in crossings.MODES:
-            text = table(mode, pulse[mode], loop[mode])
+            text = table(mode, pulse[mode], loop[mode], *found[mode])
             print(text)
             document = crossings.write_section(document, crossings.section(mode, "spread", "extracted"), text)
     except (SpreadError, WaveError, crossings.CrossingError) as error:

@@ -63,3 +63,29 @@ def test_rise_fails_on_a_flat_or_short_signal():
         spread.rise_ns(np.arange(5.0), np.ones(5))
     with pytest.raises(spread.SpreadError):
         spread.rise_ns([0.0, 1.0], [0.0, 1.0])
+
+
+def test_ends_are_the_shortest_and_longest_in_either_order():
+    print("ends of three points, listed both ways")
+    peaking = {"ss_low_cold_1v9": 0.7149, "fs_low_cold_1v9": 0.7145, "sf_high_hot_1v7": 1.2706}
+    assert spread.ends(peaking) == ("fs_low_cold_1v9", "sf_high_hot_1v7")
+    assert spread.ends(dict(reversed(list(peaking.items())))) == ("fs_low_cold_1v9", "sf_high_hot_1v7")
+    with pytest.raises(spread.SpreadError):
+        spread.ends({})
+
+
+def test_neighbours_differ_in_one_axis():
+    print("supply and transistor neighbours of an end")
+    supply, transistor = (neighbour for _, neighbour in spread.TERMS)
+    assert supply("ss_low_cold_1v9") == "ss_low_cold_1v7"
+    assert supply("ff_high_hot_1v7") == "ff_high_hot_1v9"
+    assert transistor("sf_high_hot_1v7") == "tt_high_hot_1v7"
+
+
+def test_grid_ends_need_the_grid_run(tmp_path):
+    print("no grid run, no ends")
+    with pytest.raises(spread.SpreadError, match="make crossings"):
+        spread.grid_ends(tmp_path / "crossings.log")
+    (tmp_path / "crossings.log").write_text("pulse tt: peaking_us=1.9\npulse tt fast=1: peaking_us=0.97\n")
+    with pytest.raises(spread.SpreadError, match="not the whole grid"):
+        spread.grid_ends(tmp_path / "crossings.log")

@@ -96,4 +96,4 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 
 ## Open items
 
-The list that CI prints is signoff/pending. It holds the CSA open-loop gain, and two parts of the specification that are not built yet: the second shaping time selected by the `fast` pin, and the eight-channel array with peak detection.
+The list that CI prints is signoff/pending. It holds the CSA open-loop gain, and the eight-channel array with peak detection and its readout logic, which are not built yet, with each of their rows.
