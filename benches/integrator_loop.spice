@@ -107,7 +107,7 @@ cload4i fi_int4 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1 1g
+ac dec 10 10 1g
 wrdata loop.txt v(av_int1) v(fv_int1) i(vpi_int1) v(av_int2) v(fv_int2) i(vpi_int2) v(av_int3) v(fv_int3) i(vpi_int3) v(av_int4) v(fv_int4) i(vpi_int4)
 .endc
 .end

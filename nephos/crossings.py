@@ -420,6 +420,46 @@ def reuse(benches, names, jobs, schematic, out, at=()):
         raise CrossingError(f"no earlier run to reuse: {error}") from None
 
 
+def failed_runs(text):
+    """(bench, mode) of every run of the grid's testbenches that printed an error in place of figures."""
+    failed = set()
+    for line in text.splitlines():
+        match = FIGURES.match(line)
+        if match and match[1] in BENCHES + ONCE and not re.match(r"\w+=", match[4]):
+            failed.add((match[1], run_mode(match[3])))
+    return sorted(failed)
+
+
+def splice(text, again, bench, mode):
+    """The log text with bench's figures in one mode, and the verdicts of its rows in that mode, from again."""
+    rows = {row.name for row in limits() if row.figure.split(".")[0] == bench and row.mode == mode}
+
+    def ours(line):
+        figures = FIGURES.match(line)
+        if figures and not line.startswith("row "):
+            return figures[1] == bench and run_mode(figures[3]) == mode
+        verdict = re.match(r"^row (\w+),", line)
+        return bool(verdict) and verdict[1] in rows
+
+    kept = [line for line in text.splitlines() if not ours(line)]
+    return "\n".join(kept + [line for line in again.splitlines() if ours(line)]) + "\n"
+
+
+def resumed(run, jobs, schematic):
+    """A run function that reads each call's earlier log, runs it where there is none, and runs
+    again every testbench of a call that lost a run (an ngspice crash or a time-out), in that mode."""
+    def call(benches, names, _jobs, _schematic, out, at=()):
+        path = Path(out) / "crossings.log"
+        text = reuse(benches, names, jobs, schematic, out) if path.exists() else run(benches, names, jobs, schematic, out, at)
+        for bench, mode in failed_runs(text):
+            print(f"{bench} lost a run in the {mode} mode, so it runs again at every point", flush=True)
+            again = run([bench], names, jobs, schematic, Path(out) / "again" / f"{bench}_{mode}",
+                        ("--at", "fast=1") if mode == "fast" else ())
+            text = splice(text, again, bench, mode)
+        return text
+    return call
+
+
 def run_grid(names, jobs, schematic, out, run=simulate):
     """Both modes of every bench: each row in its own mode first, then the benches that no fast row runs."""
     both = fast_benches()
@@ -443,6 +483,8 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true",
                         help="read the runs that an earlier call left in --out instead of simulating, "
                              "for a design that has not changed since")
+    parser.add_argument("--resume", action="store_true",
+                        help="as --reuse, but run a call that left no log, and run again a testbench that lost a run")
     args = parser.parse_args(argv)
 
     points = grid()
@@ -463,7 +505,8 @@ def main(argv=None):
             raise CrossingError(f"a subset of points would replace the full grid in {DOCUMENT.relative_to(ROOT)}")
         chosen = [point for point in points if point["name"] in names]
 
-        figures, outside = run_grid(names, args.jobs, args.schematic, args.out, reuse if args.reuse else simulate)
+        run = resumed(simulate, args.jobs, args.schematic) if args.resume else reuse if args.reuse else simulate
+        figures, outside = run_grid(names, args.jobs, args.schematic, args.out, run)
         margins, worst = judge(figures, names, limits())
         check_counts(worst, outside)
         for row, point, value, left, count in worst:

@@ -79,7 +79,9 @@ CHECK_PHASE_DEG = 5.0
 EDGE_DROP = 0.1
 # a clipped end of the sweep has less than this fraction of the small-signal slope
 CLIP_SLOPE = 0.2
-KNEE_RANGE = (2e-3, 0.1)
+# At ff, 85 C and 1.9 V the output runs into the supply over about 0.17 V, far above the
+# 20 fC swing, so a knee up to 0.2 V still counts as a limit.
+KNEE_RANGE = (2e-3, 0.2)
 BEND_RMS = 0.5e-3
 # The output's positive limit is its voltage, so the model lets the amplifier source this
 # many times the largest current of the sweep.

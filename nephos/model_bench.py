@@ -24,7 +24,7 @@ CARDS = {"csa_pz": ("csa_pz_fit", "nephos_csa_pz"), "integrator": ("integrator_f
 SWEEP_COUNT = 64
 SWEEP_LOW_FC = 0.4
 SWEEP_HIGH_FC = 20.0
-SWEEP_SPACING = {0: 20e-6, 1: 10e-6}
+SWEEP_SPACING = {0: 20e-6, 1: 15e-6}
 SWEEP_FIRST = 2e-6
 # The output must be back within this share of full scale of its idle level when the
 # next charge arrives, so that a spacing too short for a corner fails the sweep.

@@ -177,3 +177,34 @@ def test_reuse_reads_the_earlier_log_and_fails_without_one(tmp_path):
     assert crossings.reuse(["pulse"], ["tt"], 1, False, tmp_path / "rows") == "pulse tt: peak_mv=395.6\n"
     with pytest.raises(crossings.CrossingError, match="no earlier run"):
         crossings.reuse(["pulse"], ["tt"], 1, False, tmp_path / "fast")
+
+
+LOST = """pulse tt: peak_mv=395.6, peaking_us=1.938
+integrator_loop tt: phase_margin_deg=81.4
+integrator_loop tt fast=1: ngspice: exit code -9; see run.log
+integrator_loop ss_cold fast=1: phase_margin_deg=70.2
+row integrator_stability, met on the schematic: 81.4 deg (at least 45) at tt; 1 values from 81.4 to 81.4
+row integrator_stability_fast, not measured: 1 of 2 runs gave no value
+"""
+
+
+def test_failed_runs_name_the_bench_and_mode():
+    assert crossings.failed_runs(LOST) == [("integrator_loop", "fast")]
+    assert crossings.failed_runs("pulse tt: peak_mv=395.6\n") == []
+
+
+def test_splice_takes_one_bench_in_one_mode_from_the_new_run():
+    again = ("integrator_loop tt fast=1: phase_margin_deg=66.0\n"
+             "integrator_loop ss_cold fast=1: phase_margin_deg=70.1\n"
+             "row integrator_stability, met on the schematic: 66.0 deg (at least 45) at tt fast=1; 2 values from 66 to 70.1\n"
+             "row integrator_stability_fast, met on the schematic: 66.0 deg (at least 45) at tt fast=1; 2 values from 66 to 70.1\n")
+    text = crossings.splice(LOST, again, "integrator_loop", "fast")
+    assert "exit code" not in text
+    assert "integrator_loop ss_cold fast=1: phase_margin_deg=70.1" in text
+    assert "phase_margin_deg=70.2" not in text
+    # the slow mode's figures and the slow row's verdict stay as they were
+    assert "integrator_loop tt: phase_margin_deg=81.4" in text
+    assert "row integrator_stability, met on the schematic: 81.4 deg" in text
+    assert "row integrator_stability_fast, met on the schematic: 66.0 deg" in text
+    assert "not measured" not in text
+    assert crossings.failed_runs(text) == []

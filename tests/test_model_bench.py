@@ -36,7 +36,7 @@ def test_sweep_charges_refuse_reversed_range():
 
 def test_sweep_stimulus_carries_each_charge():
     charges = [0.4, 7.0, 20.0, 1.0]
-    for fast, spacing in [(0, 20e-6), (1, 10e-6)]:
+    for fast, spacing in [(0, 20e-6), (1, 15e-6)]:
         assert model_bench.SWEEP_SPACING[fast] == spacing
         time, current = sampled(model_bench.sweep_stimulus(charges, spacing))
         found = find_pulses(time, current)

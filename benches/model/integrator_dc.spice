@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out vsense#branch
-dc vsig -0.5 0.4 2m
+dc vsig -0.6 0.4 2m
 wrdata integrator_dc.txt v(out) i(vsense)
 .endc
 .end
