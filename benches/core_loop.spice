@@ -2,6 +2,7 @@ Drawn core loop gain
 .lib sky130.lib.spice tt
 .include cells/csa_bias.spice
 .include cells/bias.spice
+.include cells/mode_buffer.spice
 
 * drawn core with its bias leaf and the bias cell, the loop open at the x pair
 .subckt core_break in xa xf vref fast vdd vss

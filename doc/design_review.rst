@@ -564,7 +564,7 @@ exist yet.
        each Miller capacitor dropped so that the opamps keep up.
      - Row peaking_time_fast at the sign-off's corners, and the fast grid
        and its own spread table in doc/crossings.rst
-       (FAST_PEAKING_RANGE).
+       (0.711 us at fs_low_cold_1v9 to 1.266 us at sf_high_hot_1v7).
    * - F2
      - Switching Cpz puts a differentiated copy of the CSA step into a
        reference or adds a pole.
@@ -691,15 +691,15 @@ built yet.
        than the 17 to 23 uA that the fast legs draw on stage 3's negative
        swing at 20 fC.
      - blocks the fast mode's gain, nonlinearity, swing and model rows
-     - A second sink of 20 units joins in the fast mode (SINK_TT uA of sink at
+     - A second sink of 20 units joins in the fast mode (35.2 uA of sink at
        tt against 14.7 uA in the slow mode). The pulse testbench prints each
-       stage's sink current and its largest negative demand, SINK_DEMAND_TT uA at tt
-       for stage 3 in the fast mode, a margin of SINK_MARGIN_TT%. A first
+       stage's sink current and its largest negative demand, 18.9 uA at tt
+       for stage 3 in the fast mode, a margin of 81%. A first
        sink of 16 units left 9.7% at sf_rhigh_clow_cold_1v7 (note
        ``integrator-fast-sink-corners``).
      - Rows sink_margin and sink_margin_fast (at least 20%) at the
        sign-off's corners, and the sink margin column of both grids in
-       doc/crossings.rst (SINK_GRID).
+       doc/crossings.rst (worst 31.0% slow and 23.4% fast, both at sf_rhigh_clow_cold_1v7).
    * - K2
      - Armed peak detectors keep the largest noise excursion since re-arm,
        about 4 mV after 10 ms.
@@ -713,6 +713,6 @@ built yet.
      - blocks the held-value budget within the ranges
      - Waits for the array: pedestals read after every readout, and
        blanking after a ``fast`` change from the 0.4 mV settling time. The
-       mode-change testbench prints that time (MODE_CHANGE_04).
+       mode-change testbench prints that time (at most 9.0 us over the grid, at sf_high_hot_1v9, and 7.5 us to 4 mV).
      - The mode_change row and testbench at every sign-off corner. The
        logic's blanking is not built (eight_channel_array).

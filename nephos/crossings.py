@@ -447,14 +447,16 @@ def splice(text, again, bench, mode):
 
 def resumed(run, jobs, schematic):
     """A run function that reads each call's earlier log, runs it where there is none, and runs
-    again every testbench of a call that lost a run (an ngspice crash or a time-out), in that mode."""
+    again every testbench of a call that lost a run (an ngspice crash or a time-out), in that mode,
+    unless an earlier resume left that run's log."""
     def call(benches, names, _jobs, _schematic, out, at=()):
         path = Path(out) / "crossings.log"
         text = reuse(benches, names, jobs, schematic, out) if path.exists() else run(benches, names, jobs, schematic, out, at)
         for bench, mode in failed_runs(text):
             print(f"{bench} lost a run in the {mode} mode, so it runs again at every point", flush=True)
-            again = run([bench], names, jobs, schematic, Path(out) / "again" / f"{bench}_{mode}",
-                        ("--at", "fast=1") if mode == "fast" else ())
+            folder = Path(out) / "again" / f"{bench}_{mode}"
+            at = ("--at", "fast=1") if mode == "fast" else ()
+            again = (reuse if (folder / "crossings.log").exists() else run)([bench], names, jobs, schematic, folder, at)
             text = splice(text, again, bench, mode)
         return text
     return call

@@ -74,7 +74,7 @@ def rise_ns(time, values, low=0.1, high=0.9):
 def simulate(bench, points):
     """Figures of one testbench at the points in both modes, from one signoff sim call."""
     command = ["signoff", "sim", "benches/crossings.toml", bench, "--corner", ",".join(points), "-j", "4",
-               "--samples", "0", "--out", str(OUT)]
+               "--samples", "0", "--out", str(OUT / bench)]
     print(f"running {bench} at {len(points)} points", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures, _ = crossings.parse(done.stdout)
@@ -94,9 +94,11 @@ def ends(peaking):
 def grid_ends(path=GRID_RUNS / "crossings.log"):
     """Each mode's ends, from the pulse figures of the last make crossings."""
     try:
-        figures, _ = crossings.parse(path.read_text())
+        text = path.read_text()
     except OSError as error:
         raise SpreadError(f"run make crossings first: {error}") from None
+    # only the pulse lines, since another testbench of the run may have lost a run that a resume replaced
+    figures, _ = crossings.parse("\n".join(line for line in text.splitlines() if line.startswith("pulse ")))
     found = {}
     for mode in crossings.MODES:
         pulse = figures.get(mode, {}).get("pulse", {})
@@ -107,7 +109,7 @@ def grid_ends(path=GRID_RUNS / "crossings.log"):
 
 
 def run_folder(point, mode):
-    return OUT / "spec" / "pulse" / (point if mode == "slow" else f"{point}_fast_1")
+    return OUT / "pulse" / "spec" / "pulse" / (point if mode == "slow" else f"{point}_fast_1")
 
 
 def table(mode, pulse, loop, short_point, long_point):

@@ -89,3 +89,12 @@ def test_grid_ends_need_the_grid_run(tmp_path):
     (tmp_path / "crossings.log").write_text("pulse tt: peaking_us=1.9\npulse tt fast=1: peaking_us=0.97\n")
     with pytest.raises(spread.SpreadError, match="not the whole grid"):
         spread.grid_ends(tmp_path / "crossings.log")
+
+
+def test_grid_ends_read_the_pulse_lines_only(tmp_path):
+    print("a lost run of another testbench leaves the ends alone")
+    lines = [f"pulse p{k}_1v7: peaking_us={1.5 + k / 100}" for k in range(100)]
+    lines += [f"pulse p{k}_1v7 fast=1: peaking_us={0.75 + k / 200}" for k in range(100)]
+    lines.append("integrator_loop p3_1v7 fast=1: ngspice: exit code -9; see run.log")
+    (tmp_path / "crossings.log").write_text("\n".join(lines) + "\n")
+    assert spread.grid_ends(tmp_path / "crossings.log") == {"slow": ("p0_1v7", "p99_1v7"), "fast": ("p0_1v7", "p99_1v7")}

@@ -149,13 +149,45 @@ With `fast` high the channel peaks about 0.97 us after the charge at tt, at the 
 
 ![20 fC in both modes at tt](pulse_modes.png)
 
-FAST_TABLE
+The table gives the fast mode's figures at the specification's five corners, and the worst over its three further corners, the grid points where a fast row comes within 2% of its limit (doc/crossings.rst). The fast rows are project rows with the specification's limits, except ENC (at most 450 e-), judged through the same testbenches with `fast` high. The baseline and power are judged at tt. The figures come from RUN_NAME, printed by `python -m nephos.results_table --fast`.
 
-FAST_TEXT
+| figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst of the other corners |
+|---|---|---|---|---|---|---|---|---|
+| conversion gain | mV/fC | extracted | 19.88 | 17.60 | 17.75 | 22.45 | 22.49 | 22.55 (fs_low_cold_1v9) |
+| peaking time | us | extracted | 0.963 | 1.219 | 1.258 | 0.717 | 0.746 | 0.711 (fs_low_cold_1v9) |
+| nonlinearity, 8 charges | % FS | extracted | 0.021 | 0.036 | 0.042 | 0.032 | 0.037 | 0.029 (tt_low_cold_1v9) |
+| ENC at 10 pF | e- rms | extracted | 334.9 | 320.7 | 375.3 | 300.6 | 351.1 | 303.4 (ss_low_cold_1v9) |
+| undershoot | % of peak | extracted | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (ss_low_cold_1v9) |
+| largest stage swing | mV | extracted | 397.5 | 351.9 | 355.0 | 449.0 | 449.8 | 451.1 (fs_low_cold_1v9) |
+| output sink over its demand, worst stage | % | extracted | 81.4 | 64.7 | 128.8 | 46.5 | 105.2 | 45.9 (ss_low_cold_1v9) |
+| idle power | mW | extracted | 1.385 |  |  |  |  |  |
+| baseline, mean and 3 sigma | mV | extracted | 65.9 |  |  |  |  |  |
+| integrator phase margin | deg | extracted | 71.0 | 78.1 | 74.7 | 65.9 | 64.8 | 63.9 (fs_low_cold_1v9) |
+| model peak error | % | model | 0.86 | 0.88 | 1.48 | 0.49 | 0.54 | 0.62 (ss_low_cold_1v9) |
+| model nonlinearity, 64 charges | % FS | model | 0.037 | 0.036 | 0.080 | 0.026 | 0.050 | 0.071 (ss_low_cold_1v9) |
+
+The peaking time spans 0.711 to 1.266 us over the grid (doc/crossings.rst), inside 0.7 to 1.3 us with 1.5% to spare at the short end. The linearity testbench at sf_rlow_chigh_hot_1v7, the grid point where the slow mode's gain has the least margin, gave 0.031% FS and 17.40 mV/fC in the slow mode and 0.051% FS and 17.40 mV/fC in the fast mode (`signoff sim benches/crossings.toml linearity --corner sf_rlow_chigh_hot_1v7 --at fast=0,1`, on the design of commit 45cfd0a).
+
+The fast mode draws 1.385 mW at tt, 0.147 mW more than the slow mode, because each integrator's output stage carries the second sink's current. The ENC at 10 pF is a little lower than in the slow mode (334.9 against 341.8 e- at tt), because the shorter shaping passes less of the feedback resistor's parallel noise. Its dependence on the detector capacitance is in the plot of section Noise.
+
+Each capacitor switch carries its capacitor with an on-resistance below a hundredth of its mode's tau. At ss_low_cold_1v7, with the kit's largest MIM density, the fast Ci's switch reaches 67% of that bound (747 Ohm on 1.61 pF) and the Miller half's switch 61% (666 Ohm on 3.39 pF).
+
+The model agrees with the transistors within 1.5% on the 20 fC peak in the fast mode. Its integrators are fitted only up to 3 MHz there, because they do not follow the fast cell above (note `model-fast-fit-band`).
+
+| corner | transistors' peak (mV) | model's peak (mV) | difference (%) | transistors' peaking (us) | model's peaking (us) | model, 64 charges (% FS) |
+|---|---|---|---|---|---|---|
+| tt | 397.5 | 394.1 | -0.86 | 0.963 | 0.971 | 0.037 |
+| ss_cold | 351.9 | 348.8 | -0.88 | 1.219 | 1.217 | 0.036 |
+| ss_hot | 355.0 | 349.7 | -1.48 | 1.258 | 1.279 | 0.080 |
+| ff_cold | 449.0 | 446.8 | -0.49 | 0.717 | 0.719 | 0.026 |
+| ff_hot | 449.8 | 447.3 | -0.54 | 0.746 | 0.753 | 0.050 |
+| ss_low_cold_1v9 | 449.1 | 446.3 | -0.62 | 0.711 | 0.710 | 0.071 |
+| fs_low_cold_1v9 | 451.1 | 448.8 | -0.51 | 0.711 | 0.714 | 0.024 |
+| tt_low_cold_1v9 | 449.3 | 446.7 | -0.59 | 0.713 | 0.716 | 0.039 |
 
 ### Changing the mode
 
-Change `fast` only while the channel idles. The mode-change testbench drives the pin through 1 kOhm with 10 ns edges and holds each state for 60 us. MODE_CHANGE_TEXT
+Change `fast` only while the channel idles. The mode-change testbench drives the pin through 1 kOhm with 10 ns edges and holds each state for 60 us. At tt the output swings by up to 387 mV when the pin rises and 480 mV when it falls, because each integrator's summing node takes a step as its legs switch. It is back within 4 mV of its new baseline 2.5 us after the pin rises and 5.5 us after it falls, and within 0.4 mV after 2.8 and 6.6 us. Over the grid the settling takes at most 7.5 us to 4 mV and 9.0 us to 0.4 mV (sf_high_hot_1v9, doc/crossings.rst). The baseline of the fast mode lies 9.5 mV above the slow mode's at tt (6.7 to 14.1 mV over the grid), mostly from the last integrator, whose systematic offset changes when its second sink joins. A readout that subtracts a pedestal must therefore take it again after a mode change, once the output has settled.
 
 ![The idle output while the pin toggles](mode_change.png)
 
@@ -163,7 +195,7 @@ Change `fast` only while the channel idles. The mode-change testbench drives the
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci in each mode (the slow mode's 6.1 pF against 3.76 pF, the fast mode's 3.05 pF against 5.2 pF), the fitted band of the integrator's AC run (up to 5 MHz in the slow mode and 3 MHz in the fast mode, note `model-fast-fit-band`), and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, compares the model with the transistor channel on the 20 fC pulse, and runs the 64-charge sweep through the model. It runs in the mode that the run gives (`at = {fast = 1}` on a row, or `FAST=1` with make), and fits each mode from block runs in that mode. The transistors' own linearity comes from the linearity testbench, which the sign-off runs at the corners of its rows in both modes, so the model testbench does not run it again. Its fitted .model cards are in model_cards.spice of its run folder. The model agrees with the transistors within 0.11% on the 20 fC peak at every corner of the sign-off, and its peaking time within 0.01 us (table in section Dynamic range).
+The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci in each mode (the slow mode's 6.1 pF against 3.76 pF, the fast mode's 3.05 pF against 5.2 pF), the fitted band of the integrator's AC run (up to 5 MHz in the slow mode and 3 MHz in the fast mode, note `model-fast-fit-band`), and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, compares the model with the transistor channel on the 20 fC pulse, and runs the 64-charge sweep through the model. It runs in the mode that the run gives (`at = {fast = 1}` on a row, or `FAST=1` with make), and fits each mode from block runs in that mode. The transistors' own linearity comes from the linearity testbench, which the sign-off runs at the corners of its rows in both modes, so the model testbench does not run it again. Its fitted .model cards are in model_cards.spice of its run folder. In the slow mode the model's 20 fC peak lies 0.6 to 1.9% below the transistors' over the corners of the sign-off, and its peaking time within 0.06 us (table in section Dynamic range). It agreed within 0.11% before the Miller half's switch was enlarged, and the integrator's fit has followed the slow cell less closely since (note `model-slow-miller-switch`).
 
 The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so the transistors leave 1% nonlinearity at 34 fC at tt (section Dynamic range) and the model reads linear further. Its CSA does not clip at `x`, and the review of the model estimates that it recovers from a large overload faster than the transistors do. No committed testbench runs the model beyond 20 fC or through an overload. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
