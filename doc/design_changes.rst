@@ -319,7 +319,10 @@ Budgets as simulated
        2026-12-25, whose sources add up to the total)
    * - power at tt
      - 1.24 mW
-     - 1.239 mW (clean-clone CI of commit 88ed5ce)
+     - 1.239 mW (``bash .ci/run`` in a clean clone of commit c4dc324)
+   * - power at tt, fast mode
+     - about 1.37 mW with a second sink of about 14 units
+     - 1.385 mW with 20 units (``bash .ci/run`` in a clean clone of commit c4dc324)
    * - baseline, 3 sigma of 30 samples
      - 60 mV
      - 52.2 to 67.9 mV (ss_cold), mean and 3 sigma, at the five corners in

@@ -33,28 +33,45 @@ The first command builds the Python environment, draws the core and runs the mai
 
 ## Results
 
-These figures come from `bash .ci/run` in a clean clone of commit 88ed5ce on 2026-12-25, which runs `signoff run` on signoff/csa_pz.toml and signoff/nephos.toml. Each is the worst over the eleven corners of the sign-off: the five of the specification and the six points of the grid where a row comes within 2% of its limit (doc/crossings.rst). The drawn core is simulated from its extracted netlist (capacitance only) and the other blocks from their schematics with estimated wire loads, and the model's figure comes from the Verilog-A model fitted at each corner. The baseline is the mean and 3 sigma of 30 mismatch samples. The table is printed by `python -m nephos.results_table --summary` from that run's values.
+These figures come from `bash .ci/run` in a clean clone of commit c4dc324 on 2026-12-25, which runs `signoff run` on signoff/csa_pz.toml and signoff/nephos.toml. Each is the worst over the fifteen corners of the sign-off: the five of the specification and ten points of the grid where a row of either mode comes, or came in an earlier grid run, within 2% of its limit (doc/crossings.rst). The drawn core is simulated from its extracted netlist (capacitance only) and the other blocks from their schematics with estimated wire loads, and the model's figure comes from the Verilog-A model fitted at each corner. The baseline is the mean and 3 sigma of 30 mismatch samples. The table is printed by `python -m nephos.results_table --summary` from that run's values.
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| output peak, 20 fC | 340 to 460 mV | 446.0 | ff_cold |
-| conversion gain | 17 to 23 mV/fC | 22.30 | ff_cold |
-| peaking time | 1.4 to 2.6 us | 2.562 | ff_high_hot_1v7 |
-| nonlinearity, 8 charges | at most 1 % FS | 0.038 | ff_high_hot_1v9 |
-| ENC at 10 pF | at most 400 e- rms | 390.0 | ss_hot |
+| output peak, 20 fC | 340 to 460 mV | 446.5 | ff_cold |
+| conversion gain | 17 to 23 mV/fC | 22.32 | ff_cold |
+| peaking time | 1.4 to 2.6 us | 2.564 | ff_high_hot_1v7 |
+| nonlinearity, 8 charges | at most 1 % FS | 0.042 | ss_rlow_chigh_cold_1v9 |
+| ENC at 10 pF | at most 400 e- rms | 389.8 | ss_hot |
 | undershoot | at most 1 % of peak | 0.00 | ss_low_cold_1v9 |
-| baseline, mean and 3 sigma, tt | -80 to 80 mV | 60.3 | tt |
+| baseline, mean and 3 sigma, tt | -80 to 80 mV | 63.1 | tt |
 | idle power | at most 1.4 mW | 1.239 | tt |
-| largest stage swing | at most 500 mV | 446.0 | ff_cold |
-| CSA phase margin | at least 45 deg | 70.0 | ss_cold |
+| largest stage swing | at most 500 mV | 446.5 | ff_cold |
+| CSA phase margin | at least 45 deg | 69.2 | sf_rlow_chigh_cold_1v9 |
 | dummy phase margin | at least 45 deg | 49.0 | ss_low_cold_1v7 |
-| integrator phase margin | at least 45 deg | 73.7 | fs_low_cold_1v9 |
+| integrator phase margin | at least 45 deg | 70.5 | fs_low_cold_1v9 |
 | bias after power-up | at least 1 uA | 3.81 | ss_cold |
 | settling after power-up | at most 500 us | 263 | sf_high_hot_1v7 |
-| model peak error | at most 3 % | 0.11 | ss_low_cold_1v7 |
+| model peak error | at most 3 % | 1.87 | ss_hot |
 | CSA open-loop gain | at least 80 dB | 76.7 | ss_low_cold_1v7 |
 
-The CSA open-loop gain (80 dB, a goal of this project beyond the specification) is not reached. Its best figures and three recorded attempts are in signoff/pending. Over the 100-point grid of the specification's ranges every binding row holds, with the margins in doc/crossings.rst.
+With `fast` high the same testbenches give the figures below, at the specification's five corners and the three grid points where a fast row comes within 2% of its limit (`python -m nephos.results_table --fast --summary`, same run). The limits are the specification's, except ENC, which the fast mode holds to 450 e-.
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| conversion gain | 17 to 23 mV/fC | 22.55 | fs_low_cold_1v9 |
+| peaking time | 0.7 to 1.3 us | 0.711 | fs_low_cold_1v9 |
+| nonlinearity, 8 charges | at most 1 % FS | 0.042 | ss_hot |
+| ENC at 10 pF | at most 450 e- rms | 375.3 | ss_hot |
+| undershoot | at most 1 % of peak | 0.00 | ss_low_cold_1v9 |
+| largest stage swing | at most 500 mV | 451.1 | fs_low_cold_1v9 |
+| output sink over its demand, worst stage | at least 20 % | 45.9 | ss_low_cold_1v9 |
+| idle power | at most 1.4 mW | 1.385 | tt |
+| baseline, mean and 3 sigma | -80 to 80 mV | 65.9 | tt |
+| integrator phase margin | at least 45 deg | 63.9 | fs_low_cold_1v9 |
+| model peak error | at most 3 % | 1.48 | ss_hot |
+| model nonlinearity, 64 charges | at most 1 % FS | 0.080 | ss_hot |
+
+The CSA open-loop gain (80 dB, a goal of this project beyond the specification) is not reached. Its best figures and three recorded attempts are in signoff/pending. Over the 100-point grid of the specification's ranges every binding row holds in both modes, with the margins in doc/crossings.rst.
 
 ![Output for 20 fC at the five corners](doc/pulse_corners.png)
 
@@ -84,7 +101,7 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 
 ## Continuous integration
 
-`bash .ci/run` in a fresh clone with an empty HOME took 1237 s (20 min 37 s) on this machine's 8 cores on 2026-12-25 (commit 88ed5ce). The channel's rows took 559 s and the two planted faults 622 s, most of both in the model testbench, which runs at each of the eleven corners and again for the integrator fault. The drawn core's configuration took about 15 s. A second clean-clone run at commit 10f66ce, after changes to the documents and the report scripts only, took 1414 s and gave the same values. The grid (`make crossings`) is not part of CI and took about 20 minutes on the same 8 cores.
+`bash .ci/run` in a fresh clone with an empty HOME took 1463 s (24 min 23 s) of wall time and 144.6 CPU-minutes of user time (`time bash .ci/run`) on this machine's 8 cores on 2026-12-25 (commit c4dc324). The channel's rows, in both modes at their corners, took 950 s and the three planted faults 471 s. The drawn core's configuration took about 15 s. The user time is close to the 150 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and each new sign-off corner adds about 6 CPU-minutes. The grid (`make crossings`) is not part of CI. In both modes it took 64 minutes on 8 cores (373 CPU-minutes), and 13 more minutes to run again the fast-mode integrator_loop column that lost six points to the machine's memory (doc/crossings.rst).
 
 ## Design documents
 

@@ -58,34 +58,35 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 | output load | 2 pF |
 | process | SKY130 (sky130A), tt, ss, ff, sf and fs transistors, with resistors and MIM each low, typical or high |
 
-The smallest detector that keeps 45 degrees of CSA phase margin was measured at every point of the grid by the CSA loop testbench, which sweeps the detector from 1 to 8 pF. It is largest at sf transistors with low resistors and high MIM, -20 C and 1.9 V, where it is 1.43 pF (extracted core, `make crossings` of 2026-12-25, doc/crossings.rst). The 2 pF limit above leaves margin over that, and the sign-off checks the loop with 2 pF at each of its corners.
+The smallest detector that keeps 45 degrees of CSA phase margin was measured at every point of the grid by the CSA loop testbench, which sweeps the detector from 1 to 8 pF. It is largest at sf transistors with low resistors and high MIM, -20 C and 1.9 V, where it is 1.46 pF in the slow mode and 1.40 pF in the fast mode (extracted core, `make crossings` on the circuits of commit dc769d1, doc/crossings.rst). The 2 pF limit above leaves margin over that, and the sign-off checks the loop with 2 pF at each of its corners.
 
 ## Results by corner
 
-The table gives every judged figure at the five corners of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C), and the worst over the six further corners of the sign-off with the corner where it falls. Those six are the points of the grid where a row comes within 2% of its limit (doc/crossings.rst, where every grid point is given). "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit 88ed5ce on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
+The table gives every judged figure at the five corners of the specification (tt at 1.8 V and 27 C, ss_cold and ss_hot at 1.7 V with high resistors and MIM, ff_cold and ff_hot at 1.9 V with low ones, at -20 and 85 C), and the worst over the ten further corners of the sign-off with the corner where it falls. Those ten are points of the grid where a row of either mode comes, or came in an earlier grid run, within 2% of its limit (doc/crossings.rst, where every grid point is given). The table holds the slow mode, with `fast` low, and section Fast mode the fast mode. "extracted" means the transistor channel with the drawn core csa_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. "model" means the Verilog-A model with its parameters fitted at that corner. The baseline is the mean plus 3 sigma of 30 mismatch samples and is run at the five corners of the specification only, and power is judged at tt. The figures come from `bash .ci/run` in a clean clone of commit c4dc324 on 2026-12-25 (`signoff run signoff/nephos.toml`), and the table is printed from that run's values.csv by `python -m nephos.results_table`.
 
 | figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst of the other corners |
 |---|---|---|---|---|---|---|---|---|
-| output peak, 20 fC | mV | extracted | 395.5 | 350.5 | 352.7 | 446.0 | 445.5 | 445.7 (fs_low_cold_1v9) |
-| conversion gain | mV/fC | extracted | 19.77 | 17.53 | 17.64 | 22.30 | 22.28 | 22.29 (fs_low_cold_1v9) |
-| peaking time | us | extracted | 1.937 | 2.430 | 2.527 | 1.443 | 1.508 | 2.562 (ff_high_hot_1v7) |
-| nonlinearity, 8 charges | % FS | extracted | 0.032 | 0.031 | 0.033 | 0.026 | 0.036 | 0.038 (ff_high_hot_1v9) |
-| ENC at 10 pF | e- rms | extracted | 341.9 | 333.3 | 390.0 | 300.5 | 351.7 | 387.7 (sf_high_hot_1v7) |
+| output peak, 20 fC | mV | extracted | 395.7 | 350.7 | 352.8 | 446.5 | 445.8 | 446.1 (fs_low_cold_1v9) |
+| conversion gain | mV/fC | extracted | 19.78 | 17.53 | 17.64 | 22.32 | 22.29 | 22.31 (fs_low_cold_1v9) |
+| peaking time | us | extracted | 1.938 | 2.432 | 2.529 | 1.443 | 1.508 | 2.564 (ff_high_hot_1v7) |
+| nonlinearity, 8 charges | % FS | extracted | 0.027 | 0.026 | 0.031 | 0.021 | 0.033 | 0.042 (ss_rlow_chigh_cold_1v9) |
+| ENC at 10 pF | e- rms | extracted | 341.8 | 333.2 | 389.8 | 300.4 | 351.6 | 387.5 (sf_high_hot_1v7) |
 | undershoot | % of peak | extracted | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (ss_low_cold_1v9) |
-| largest stage swing | mV | extracted | 395.5 | 350.5 | 352.7 | 446.0 | 445.5 | 445.7 (fs_low_cold_1v9) |
+| largest stage swing | mV | extracted | 395.7 | 350.7 | 352.8 | 446.5 | 445.8 | 446.1 (fs_low_cold_1v9) |
 | idle power | mW | extracted | 1.239 |  |  |  |  |  |
-| baseline, mean and 3 sigma | mV | extracted | 60.3 | 67.9 | 60.6 | 59.7 | 52.2 |  |
-| CSA phase margin | deg | extracted | 71.8 | 70.0 | 72.8 | 71.0 | 74.4 | 70.8 (fs_low_cold_1v9) |
-| CSA phase margin, 2 pF detector | deg | extracted | 50.7 | 48.4 | 51.8 | 49.8 | 54.2 | 49.4 (ss_low_cold_1v9) |
+| baseline, mean and 3 sigma | mV | extracted | 63.1 | 70.5 | 63.3 | 62.7 | 55.1 |  |
+| CSA phase margin | deg | extracted | 71.7 | 70.0 | 72.7 | 70.9 | 74.3 | 69.2 (sf_rlow_chigh_cold_1v9) |
+| CSA phase margin, 2 pF detector | deg | extracted | 50.5 | 48.3 | 51.6 | 49.7 | 54.0 | 47.9 (sf_rlow_chigh_cold_1v9) |
 | CSA open-loop gain | dB | extracted | 81.2 | 79.0 | 78.6 | 82.4 | 81.3 | 76.7 (ss_low_cold_1v7) |
 | dummy phase margin | deg | extracted | 55.7 | 53.4 | 60.3 | 50.7 | 58.3 | 49.0 (ss_low_cold_1v7) |
-| integrator phase margin | deg | extracted | 81.4 | 88.1 | 86.6 | 75.7 | 75.1 | 73.7 (fs_low_cold_1v9) |
+| integrator phase margin | deg | extracted | 78.3 | 85.5 | 83.5 | 72.6 | 71.8 | 70.5 (fs_low_cold_1v9) |
 | bias after power-up | uA | extracted | 5.15 | 3.81 | 4.94 | 5.62 | 7.36 | 4.83 (ff_high_hot_1v7) |
-| settling after power-up | us | extracted | 145 | 247 | 238 | 56 | 72 | 263 (sf_high_hot_1v7) |
-| model peak error | % | model | 0.07 | 0.00 | 0.02 | 0.07 | 0.11 | 0.11 (ss_low_cold_1v7) |
-| model nonlinearity, 64 charges | % FS | model | 0.024 | 0.030 | 0.063 | 0.018 | 0.043 | 0.072 (sf_high_hot_1v7) |
+| settling after power-up | us | extracted | 146 | 247 | 238 | 56 | 72 | 263 (sf_high_hot_1v7) |
+| model peak error | % | model | 1.11 | 1.32 | 1.87 | 0.57 | 0.83 | 1.77 (ff_high_hot_1v7) |
+| model nonlinearity, 64 charges | % FS | model | 0.024 | 0.029 | 0.066 | 0.019 | 0.046 | 0.069 (sf_high_hot_1v7) |
+| output sink over its demand, worst stage | % | extracted | 95.7 | 75.4 | 147.5 | 57.5 | 124.8 | 56.3 (ss_low_cold_1v7) |
 
-The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain goal of 80 dB goes beyond the specification and is not met at five of the eleven corners. It sets the charge deficit, which the gain figures already include, and at 76.7 dB the deficit Ctot/(A0 Cf) is about 0.7% of the signal. The CSA loop also keeps 45 degrees with a 2 pF detector at every corner of the sign-off and at every point of the grid (doc/crossings.rst).
+The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 mV), peaking time 1.4 to 2.6 us, nonlinearity at most 1% of full scale, ENC at most 400 e-, undershoot below 1%, baseline within 80 mV, power at most 1.4 mW, and a model peak within 3% of the transistors'. The CSA open-loop gain goal of 80 dB goes beyond the specification and is not met at five of the fifteen corners. It sets the charge deficit, which the gain figures already include, and at 76.7 dB the deficit Ctot/(A0 Cf) is about 0.7% of the signal. The CSA loop also keeps 45 degrees with a 2 pF detector at every corner of the sign-off and at every point of the grid (doc/crossings.rst).
 
 ![Output for 20 fC at the five corners](pulse_corners.png)
 
@@ -93,15 +94,15 @@ The limits are those of the specification: gain 17 to 23 mV/fC (peak 340 to 460 
 
 The noise is the output noise from .noise through the whole channel, divided by the gain of a 20 fC pulse at the same detector capacitance. Series noise grows with the detector capacitance, so the ENC rises by about 7.5 e- for each pF.
 
-| detector | tt | ss_hot |
-|---|---|---|
-| 5 pF | 314.0 e- | 363.5 e- |
-| 10 pF | 342.7 e- | 390.9 e- |
-| 15 pF | 382.2 e- | 429.1 e- |
-| 20 pF | 429.2 e- | 475.4 e- |
-| slope of the best line | 7.70 e-/pF | 7.48 e-/pF |
+| detector | tt | ss_hot | tt, fast mode | ss_hot, fast mode |
+|---|---|---|---|---|
+| 5 pF | 313.8 e- | 363.3 e- | 287.3 e- | 330.2 e- |
+| 10 pF | 342.5 e- | 390.6 e- | 335.4 e- | 375.7 e- |
+| 15 pF | 382.0 e- | 428.9 e- | 397.0 e- | 435.4 e- |
+| 20 pF | 429.1 e- | 475.2 e- | 466.4 e- | 504.1 e- |
+| slope of the best line | 7.71 e-/pF | 7.48 e-/pF | 11.98 e-/pF | 11.63 e-/pF |
 
-The points bend upwards, so the line's intercept (271 and 321 e-) is not the noise at 0 pF. At ss_hot the 400 e- limit is reached near 11 pF, so for strips above 10 pF you should budget about 7.5 e- per pF on top of the 10 pF figure. The values at 10 pF lie about 1 e- above those of the sign-off's noise testbench (results table), because that testbench takes its gain from a 2 fC pulse. These figures come from the transistor channel with the core as extracted (`make datasheet-runs`, the enc_cdet testbench of benches/datasheet.toml, runs of 2026-12-25 on the design of commit 88ed5ce).
+The points bend upwards, so the line's intercept (271 and 321 e- in the slow mode) is not the noise at 0 pF. At ss_hot the 400 e- limit is reached near 11 pF, so for strips above 10 pF you should budget about 7.5 e- per pF on top of the 10 pF figure. The fast mode has less parallel noise and more series noise, so it is quieter on small strips and rises by about 12 e- per pF. It stays within its 450 e- up to about 16 pF at ss_hot. The values at 10 pF lie about 1 e- above those of the sign-off's noise testbench (results table), because that testbench takes its gain from a 2 fC pulse. These figures come from the transistor channel with the core as extracted (`make datasheet-runs`, the enc_cdet testbench of benches/datasheet.toml, runs of 2026-12-25 on the design of commit c4dc324).
 
 ![ENC against detector capacitance](enc_cdet.png)
 
@@ -113,23 +114,27 @@ At ss_hot, the grid's worst noise point, the feedback resistor dominates. Its 8 
 
 The output stays linear well past full scale. With charges from 0.4 fC upward (transistor channel with the core as extracted, the range testbench of benches/datasheet.toml, `make datasheet-runs`, runs of 2026-12-25 on the design of commit 88ed5ce), the nonlinearity stays within 1% of the fitted full scale up to 33 fC at tt (0.25%, 654 mV at the output) and up to 40 fC at ss_hot (0.07%, 705 mV), where the lower gain leaves more room. One step further (34 fC at tt, 45 fC at ss_hot) the output reaches its upper limit and the nonlinearity jumps to 1.9% at tt and 4.8% at ss_hot. At 33 fC at tt the stages swing 119 mV (`csa`), 112 mV (`o1`), 186 mV (`o2`) and 343 mV (`o3`).
 
-The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity stays below 0.1% of full scale at every corner, in line with the transistors' at the eight amplitudes of the linearity testbench. The table below comes from the model testbench in the same clean-clone run as the results table and is printed by `python -m nephos.results_table --model`. `make model-sweep CORNER=tt` runs the sweep at any corner and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run.
+The model runs 64 charges from 0.4 to 20 fC in one transient at each corner of the sign-off. Its nonlinearity stays below 0.1% of full scale at every corner, in line with the transistors' at the eight amplitudes of the linearity testbench. The table below holds the slow mode, from the model testbench in the same run as the results table, and is printed by `python -m nephos.results_table --model` (section Fast mode has the fast mode's). `make model-sweep CORNER=tt FAST=1` runs the sweep at any corner in either mode and writes its table into build/model, and `make datasheet-plots` draws the plot below from the tt run of `make model-sweep CORNER=tt`.
 
-| corner | transistors' peak (mV) | model's peak (mV) | difference (%) | transistors' peaking (us) | model's peaking (us) | transistors, 8 charges (% FS) | model, 8 charges (% FS) | model, 64 charges (% FS) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 395.5 | 395.7 | +0.07 | 1.937 | 1.934 | 0.032 | 0.021 | 0.024 |
-| ss_cold | 350.5 | 350.5 | +0.00 | 2.430 | 2.424 | 0.031 | 0.028 | 0.030 |
-| ss_hot | 352.7 | 352.7 | -0.02 | 2.527 | 2.524 | 0.033 | 0.057 | 0.063 |
-| ff_cold | 446.0 | 446.4 | +0.07 | 1.443 | 1.439 | 0.026 | 0.016 | 0.018 |
-| ff_hot | 445.5 | 446.0 | +0.11 | 1.508 | 1.506 | 0.036 | 0.036 | 0.043 |
-| ss_low_cold_1v7 | 438.3 | 438.8 | +0.11 | 1.430 | 1.426 | 0.010 | 0.054 | 0.065 |
-| ss_low_cold_1v9 | 442.7 | 442.9 | +0.05 | 1.422 | 1.418 | 0.032 | 0.053 | 0.061 |
-| fs_low_cold_1v9 | 445.7 | 446.2 | +0.10 | 1.425 | 1.422 | 0.034 | 0.013 | 0.014 |
-| ff_high_hot_1v7 | 353.7 | 354.0 | +0.07 | 2.562 | 2.559 | 0.035 | 0.009 | 0.011 |
-| ff_high_hot_1v9 | 355.8 | 356.0 | +0.06 | 2.552 | 2.550 | 0.038 | 0.036 | 0.004 |
-| sf_high_hot_1v7 | 352.7 | 352.6 | -0.04 | 2.555 | 2.552 | 0.032 | 0.063 | 0.072 |
+| corner | transistors' peak (mV) | model's peak (mV) | difference (%) | transistors' peaking (us) | model's peaking (us) | model, 64 charges (% FS) |
+|---|---|---|---|---|---|---|
+| tt | 395.7 | 391.3 | -1.11 | 1.938 | 1.944 | 0.024 |
+| ss_cold | 350.7 | 346.1 | -1.32 | 2.432 | 2.443 | 0.029 |
+| ss_hot | 352.8 | 346.2 | -1.87 | 2.529 | 2.548 | 0.066 |
+| ff_cold | 446.5 | 443.9 | -0.57 | 1.443 | 1.450 | 0.019 |
+| ff_hot | 445.8 | 442.1 | -0.83 | 1.508 | 1.523 | 0.046 |
+| ss_low_cold_1v7 | 438.6 | 436.8 | -0.42 | 1.430 | 1.432 | 0.063 |
+| ss_low_cold_1v9 | 443.1 | 440.4 | -0.61 | 1.422 | 1.424 | 0.059 |
+| fs_low_cold_1v9 | 446.1 | 443.2 | -0.65 | 1.425 | 1.435 | 0.017 |
+| ff_high_hot_1v7 | 353.8 | 347.5 | -1.77 | 2.564 | 2.616 | 0.023 |
+| ff_high_hot_1v9 | 355.9 | 350.4 | -1.52 | 2.555 | 2.571 | 0.029 |
+| sf_high_hot_1v7 | 352.8 | 346.8 | -1.69 | 2.557 | 2.578 | 0.069 |
+| tt_low_cold_1v9 | 445.1 | 442.6 | -0.55 | 1.432 | 1.432 | 0.031 |
+| tt_rlow_chigh_cold_1v9 | 355.5 | 353.3 | -0.61 | 1.813 | 1.819 | 0.024 |
+| ss_rlow_chigh_cold_1v9 | 354.2 | 351.9 | -0.65 | 1.801 | 1.807 | 0.046 |
+| sf_rlow_chigh_cold_1v9 | 354.0 | 352.0 | -0.57 | 1.824 | 1.830 | 0.052 |
 
-![Model linearity at tt with the eight transistor points](model_linearity.png)
+![Model linearity at tt, 64 charges](model_linearity.png)
 
 ## Overload recovery
 
@@ -141,7 +146,7 @@ The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip 
 
 ## Supply and power
 
-The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.43 fC at the input at tt, and 10.39 to 10.49 fC over the eleven corners of the sign-off (startup testbench, transistor channel with the core as extracted, in the clean-clone run named in the results section). Each uV of supply noise in the shaper's band therefore adds about 65 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up and the output settles within 10 mV of its baseline 145 us after the end of the supply ramp at tt, and within 263 us at every corner (results table). The channel draws 1.239 mW (688 uA) from 1.8 V at tt (power testbench, same run).
+The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.45 fC at the input at tt, and 10.40 to 10.49 fC over the fifteen corners of the sign-off (startup testbench, transistor channel with the core as extracted, in the clean-clone run named in the results section). Each uV of supply noise in the shaper's band therefore adds about 65 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up and the output settles within 10 mV of its baseline 146 us after the end of the supply ramp at tt, and within 263 us at every corner (results table). The channel draws 1.239 mW (688 uA) from 1.8 V at tt (power testbench, same run).
 
 ## Fast mode
 
@@ -149,7 +154,9 @@ With `fast` high the channel peaks about 0.97 us after the charge at tt, at the 
 
 ![20 fC in both modes at tt](pulse_modes.png)
 
-The table gives the fast mode's figures at the specification's five corners, and the worst over its three further corners, the grid points where a fast row comes within 2% of its limit (doc/crossings.rst). The fast rows are project rows with the specification's limits, except ENC (at most 450 e-), judged through the same testbenches with `fast` high. The baseline and power are judged at tt. The figures come from RUN_NAME, printed by `python -m nephos.results_table --fast`.
+The pulses come from the pulse runs at tt of the sign-off named below, drawn by `make plots`.
+
+The table gives the fast mode's figures at the specification's five corners, and the worst over its three further corners, the grid points where a fast row comes within 2% of its limit (doc/crossings.rst). The fast rows are project rows with the specification's limits, except ENC (at most 450 e-), judged through the same testbenches with `fast` high. The baseline and power are judged at tt. The figures come from `bash .ci/run` in a clean clone of commit c4dc324 on 2026-12-25, printed by `python -m nephos.results_table --fast`.
 
 | figure | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst of the other corners |
 |---|---|---|---|---|---|---|---|---|
@@ -191,11 +198,13 @@ Change `fast` only while the channel idles. The mode-change testbench drives the
 
 ![The idle output while the pin toggles](mode_change.png)
 
+The plot shows 30 mV either side of the slow mode's baseline, so the switching steps run off its scale. It is drawn by `make plots` from the mode_change run of the same sign-off.
+
 ## Verilog-A model
 
 The model in model/ is for system simulation. It runs the 20 fC pulse through the whole channel in about 0.1 s, where the transistor channel takes 8 s, and the 1.3 ms of the 64-charge sweep in about 10 s (tt, one thread). model/csa_pz.va holds the CSA as a transconductance with its poles, Cf, Rf as an eight-section RC line, the follower as a gain with a fitted output resistance and its curvature, the pole-zero network and the stray capacitance at `pz`. model/integrator.va holds one integrator with its input resistor, Ri and Ci, a two-stage amplifier with a Miller capacitor and zero resistor, and hard output limits with a short knee and a fitted in-range curvature. model/channel_model.spice joins one CSA and four integrators with the same ports as the transistor channel. `make model` compiles both modules with OpenVAF into build/model.
 
-The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci in each mode (the slow mode's 6.1 pF against 3.76 pF, the fast mode's 3.05 pF against 5.2 pF), the fitted band of the integrator's AC run (up to 5 MHz in the slow mode and 3 MHz in the fast mode, note `model-fast-fit-band`), and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, compares the model with the transistor channel on the 20 fC pulse, and runs the 64-charge sweep through the model. It runs in the mode that the run gives (`at = {fast = 1}` on a row, or `FAST=1` with make), and fits each mode from block runs in that mode. The transistors' own linearity comes from the linearity testbench, which the sign-off runs at the corners of its rows in both modes, so the model testbench does not run it again. Its fitted .model cards are in model_cards.spice of its run folder. In the slow mode the model's 20 fC peak lies 0.6 to 1.9% below the transistors' over the corners of the sign-off, and its peaking time within 0.06 us (table in section Dynamic range). It agreed within 0.11% before the Miller half's switch was enlarged, and the integrator's fit has followed the slow cell less closely since (note `model-slow-miller-switch`).
+The model's parameters are fitted from block simulations at the corner in use, except for a few that are set. The set ones are the detector capacitance of the CSA block run (10 pF, as in the channel testbenches), the 15 fF wire estimate on each integrator output, the 0.02 V knee of the CSA's follower limit, the integrator's sourcing limit of four times the largest current of its DC sweep, a 2 mV floor on the knee fitted to each integrator, the Miller capacitor held at its drawn ratio to Ci in each mode (the slow mode's 6.1 pF against 3.76 pF, the fast mode's 3.05 pF against 5.2 pF), the fitted band of the integrator's AC run (up to 5 MHz in the slow mode and 3 MHz in the fast mode, note `model-fast-fit-band`), and the eight sections of the Rf line. The model testbench (`make model-bench CORNER=...`) runs the CSA and pole-zero block alone with its real bias and load (a charge step, a loop run and a leakage sweep) and one integrator alone (an AC run and a DC sweep), fits the modules, compares the model with the transistor channel on the 20 fC pulse, and runs the 64-charge sweep through the model. It runs in the mode that the run gives (`at = {fast = 1}` on a row, or `FAST=1` with make), and fits each mode from block runs in that mode. The transistors' own linearity comes from the linearity testbench, which the sign-off runs at the corners of its rows in both modes, so the model testbench does not run it again. Its fitted .model cards are in model_cards.spice of its run folder. In the slow mode the model's 20 fC peak lies 0.4 to 1.9% below the transistors' over the corners of the sign-off, and its peaking time within 0.06 us (table in section Dynamic range). It agreed within 0.11% before the Miller half's switch was enlarged, and the integrator's fit has followed the slow cell less closely since (note `model-slow-miller-switch`).
 
 The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fitted equivalent, not the transistors', and its integrators hold the drawn Miller capacitor but have no current limit in their first stage. Above full scale the model is optimistic. Its stages clip at the levels of their DC sweeps, while in the channel the last integrator's output stops near 1.56 V, so the transistors leave 1% nonlinearity at 34 fC at tt (section Dynamic range) and the model reads linear further. Its CSA does not clip at `x`, and the review of the model estimates that it recovers from a large overload faster than the transistors do. No committed testbench runs the model beyond 20 fC or through an overload. For charges beyond about 1.5 times full scale, for overload recovery and for a circuit with a weakened output stage, simulate the transistors.
 
