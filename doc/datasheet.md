@@ -173,7 +173,7 @@ The table gives the fast mode's figures at the specification's five corners, and
 | model peak error | % | model | 0.86 | 0.88 | 1.48 | 0.49 | 0.54 | 0.62 (ss_low_cold_1v9) |
 | model nonlinearity, 64 charges | % FS | model | 0.037 | 0.036 | 0.080 | 0.026 | 0.050 | 0.071 (ss_low_cold_1v9) |
 
-The peaking time spans 0.711 to 1.266 us over the grid (doc/crossings.rst), inside 0.7 to 1.3 us with 1.5% to spare at the short end. The linearity testbench at sf_rlow_chigh_hot_1v7, the grid point where the slow mode's gain has the least margin, gave 0.031% FS and 17.40 mV/fC in the slow mode and 0.051% FS and 17.40 mV/fC in the fast mode (`signoff sim benches/crossings.toml linearity --corner sf_rlow_chigh_hot_1v7 --at fast=0,1`, on the design of commit 45cfd0a).
+The peaking time spans 0.711 to 1.266 us over the grid (doc/crossings.rst), inside 0.7 to 1.3 us with 1.5% to spare at the short end. The linearity testbench at sf_rlow_chigh_hot_1v7, the grid point where the slow mode's gain has the least margin, gave 0.031% FS and 17.41 mV/fC in the slow mode and 0.052% FS and 17.42 mV/fC in the fast mode (`signoff sim benches/crossings.toml linearity --corner sf_rlow_chigh_hot_1v7 --at fast=0,1`, on the design of commit c4dc324).
 
 The fast mode draws 1.385 mW at tt, 0.147 mW more than the slow mode, because each integrator's output stage carries the second sink's current. The ENC at 10 pF is a little lower than in the slow mode (334.9 against 341.8 e- at tt), because the shorter shaping passes less of the feedback resistor's parallel noise. Its dependence on the detector capacitance is in the plot of section Noise.
 
