@@ -34,9 +34,9 @@ xm3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=23.2 as=26.1 pd=1
 xm4 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * output stage
-* finger density of xm4 at 18 uA, gm 0.22 mS
+* finger density of xm4, at the sink's current
 xm6 oa y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-* 14 unit fingers, 13 uA at tt and 11 uA with high resistors, for the slow legs' negative swing
+* 14 unit fingers, 14.7 uA at tt and 10.0 uA at sf, high resistors and -20 C, for the slow legs' negative swing
 xm7 oa nb vss vss sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 * fast sink
 * The fast legs draw up to 24 uA on stage 3's negative swing, so 20 more unit fingers join

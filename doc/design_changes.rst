@@ -180,8 +180,10 @@ Integrator currents
 -------------------
 
 All four integrators are the same cell. Each has a 34 uA tail (17 uA a side)
-and an 18 uA output stage, with about 7 uA of bias, where the plan's power
-table had given integrators 3 and 4 less current.
+and a class A output stage of 14.7 uA at tt in the slow mode (35.2 uA in the
+fast mode, pulse testbench at tt), with about 7 uA of bias, where the plan's
+power table had given integrators 3 and 4 less current. The output stage had
+been sized for 18 uA, and gives 10.0 uA at sf, high resistors and -20 C.
 
 Channel model
 -------------
