@@ -342,8 +342,9 @@ are below.
        integrators 1 and 2, but all four cells are identical. Four cells at
        the plan's larger currents would draw 1.395 mW.
      - budget error
-     - The built cells are identical, with a 34 uA tail and an 18 uA output
-       stage each, and the channel draws 1.219 mW at tt.
+     - The built cells are identical, with a 34 uA tail and an output stage
+       sized for 18 uA each (14.7 uA as simulated in the channel at tt, K1
+       below), and the channel then drew 1.219 mW at tt.
        ``design_changes.rst`` states the built currents.
      - Power testbench at tt.
 
