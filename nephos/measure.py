@@ -248,11 +248,11 @@ def edges(time, values):
     low, high = np.min(values), np.max(values)
     if high - low < 0.5:
         raise MeasureError("the signal does not swing as a logic level")
-    above = values > (low + high) / 2
+    middle = (low + high) / 2
+    above = values > middle
     found = []
     for index in np.flatnonzero(np.diff(above.astype(int))):
         a, b = values[index], values[index + 1]
-        middle = (low + high) / 2
         when = time[index] + (middle - a) / (b - a) * (time[index + 1] - time[index])
         found.append((float(when), 1 if b > a else -1))
     return found

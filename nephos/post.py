@@ -73,11 +73,10 @@ def mode_change(folder):
     if [direction for _, direction in edges] != [1, -1]:
         raise measure.MeasureError(f"expected the pin to rise once and then fall, found {len(edges)} edges")
     figures, finals = {}, {}
-    # Each state's window ends a little before the next edge, whose drive couples into the
-    # output a few ns before the pin crosses mid-supply.
-    bounds = [edge for edge, _ in edges][1:] + [time[-1] + MODE_EDGE_GUARD]
-    bounds = [edge - MODE_EDGE_GUARD for edge in bounds]
-    for (edge, direction), stop in zip(edges, bounds):
+    # The high state's window ends a little before the falling edge, whose drive couples
+    # into the output a few ns before the pin crosses mid-supply.
+    stops = [edges[1][0] - MODE_EDGE_GUARD, time[-1]]
+    for (edge, direction), stop in zip(edges, stops):
         name = "rise" if direction > 0 else "fall"
         window = (time >= edge) & (time <= stop)
         for band, label in [(4e-3, "4mv"), (0.4e-3, "0p4mv")]:

@@ -35,21 +35,11 @@ ROWS = [
     ("sink_margin", "output sink over its demand, worst stage", "%", 1, "extracted"),
 ]
 
-# the same figures with the fast pin high
-FAST_ROWS = [
-    ("conversion_gain_fast", "conversion gain", "mV/fC", 2, "extracted"),
-    ("peaking_time_fast", "peaking time", "us", 3, "extracted"),
-    ("nonlinearity_fast", "nonlinearity, 8 charges", "% FS", 3, "extracted"),
-    ("noise_fast", "ENC at 10 pF", "e- rms", 1, "extracted"),
-    ("undershoot_fast", "undershoot", "% of peak", 2, "extracted"),
-    ("stage_swing_fast", "largest stage swing", "mV", 1, "extracted"),
-    ("sink_margin_fast", "output sink over its demand, worst stage", "%", 1, "extracted"),
-    ("power_fast", "idle power", "mW", 3, "extracted"),
-    ("baseline_fast", "baseline, mean and 3 sigma", "mV", 1, "extracted"),
-    ("integrator_stability_fast", "integrator phase margin", "deg", 1, "extracted"),
-    ("model_agreement_fast", "model peak error", "%", 2, "model"),
-    ("model_linearity_64_fast", "model nonlinearity, 64 charges", "% FS", 3, "model"),
-]
+# the same figures with the fast pin high, under the slow rows' labels
+LABELS = {row: rest for row, *rest in ROWS}
+FAST_ROWS = [(f"{row.removesuffix('_corners')}_fast", *LABELS[row]) for row in (
+    "conversion_gain", "peaking_time", "nonlinearity", "noise", "undershoot", "stage_swing", "sink_margin",
+    "power", "baseline_corners", "integrator_stability", "model_agreement", "model_linearity_64")]
 
 
 class TableError(RuntimeError):

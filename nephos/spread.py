@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import crossings
+from . import crossings, decks
 from .waves import WaveError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,7 +109,7 @@ def grid_ends(path=GRID_RUNS / "crossings.log"):
 
 
 def run_folder(point, mode):
-    return OUT / "pulse" / "spec" / "pulse" / (point if mode == "slow" else f"{point}_fast_1")
+    return decks.run_folder(OUT / "pulse" / "spec" / "pulse", point, mode == "fast")
 
 
 def table(mode, pulse, loop, short_point, long_point):
