@@ -217,9 +217,9 @@ three changes that the block runs called for.
   stage has no current limit of its own.
 - The modules return their currents to a copy of ``vref`` inside
   channel_model. In the transistors only the divider's DC current of about
-  5 uA flows into ``vref``, but the modules return every signal current there.
-  With those currents through the 1 kOhm source of the testbenches, the
-  model's 20 fC peak came out 23% low.
+  5 uA at tt in the slow mode flows into ``vref``, but the modules return every
+  signal current there. With those currents through the 1 kOhm source of the
+  testbenches, the model's 20 fC peak came out 23% low.
 
 The first integrator's reference is ``vref`` in the model and ``ref1`` in the
 channel, where the divider's 15.6 kOhm lets ``ref1`` move by about 2 mV on the

@@ -676,7 +676,7 @@ The channel as it left the grid work and the plan's sections on the
 shaping-time select and the array were read again, by hand calculation and one
 scratch transient of two integrator cells with the fast legs. K1 belongs to the
 shaping-time select. K2 and K3 belong to the array and its logic, which are not
-built yet.
+built yet. K4 came later, from the datasheet's conditions.
 
 .. list-table::
    :header-rows: 1
@@ -717,3 +717,9 @@ built yet.
        mode-change testbench prints that time (at most 9.0 us over the grid, at sf_high_hot_1v9, and 7.5 us to 4 mV).
      - The mode_change row and testbench at every sign-off corner. The
        logic's blanking is not built (eight_channel_array).
+   * - K4
+     - Settling figures hold only for a 1 ms supply ramp; no largest
+       ``vref`` source impedance given.
+     - misleads a user
+     - Datasheet states the ramp, a source of at most 1 kOhm and its current.
+     - Startup and baseline testbenches (1 ms, 1 kOhm).

@@ -29,7 +29,7 @@ ROWS = [
     ("dummy_stability", "dummy phase margin", "deg", 1, "extracted"),
     ("integrator_stability", "integrator phase margin", "deg", 1, "extracted"),
     ("bias_startup", "bias after power-up", "uA", 2, "extracted"),
-    ("channel_startup", "settling after power-up", "us", 0, "extracted"),
+    ("channel_startup", "settling after power-up, 1 ms supply ramp", "us", 0, "extracted"),
     ("model_agreement", "model peak error", "%", 2, "model"),
     ("model_linearity_64", "model nonlinearity, 64 charges", "% FS", 3, "model"),
     ("sink_margin", "output sink over its demand, worst stage", "%", 1, "extracted"),

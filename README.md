@@ -50,7 +50,7 @@ These figures come from `bash .ci/run` in a clean clone of commit c4dc324 on 202
 | dummy phase margin | at least 45 deg | 49.0 | ss_low_cold_1v7 |
 | integrator phase margin | at least 45 deg | 70.5 | fs_low_cold_1v9 |
 | bias after power-up | at least 1 uA | 3.81 | ss_cold |
-| settling after power-up | at most 500 us | 263 | sf_high_hot_1v7 |
+| settling after power-up, 1 ms supply ramp | at most 500 us | 263 | sf_high_hot_1v7 |
 | model peak error | at most 3 % | 1.87 | ss_hot |
 | CSA open-loop gain | at least 80 dB | 76.7 | ss_low_cold_1v7 |
 

@@ -41,7 +41,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 |---|---|---|
 | in | input | strip, DC-coupled; collected electrons give a positive output pulse |
 | out | output | shaped pulse, idles at `vref`, drives 2 pF |
-| vref | input | half-supply reference; the reference divider returns about 5 uA into it, and the testbenches feed it through 1 kOhm |
+| vref | input | half-supply reference. Drive it from a source of at most 1 kOhm (the testbenches' value) for the baseline figures to hold, because a larger source impedance moves the baseline away from the reference. The source must also sink the current that the reference divider returns into the pin: about 5 uA at tt in the slow mode, more in the fast mode and at the low-resistor corners |
 | fast | input | static CMOS level; low for the 2 us peaking time, high for about 1 us. About 25 fF of load; the testbenches drive it through 1 kOhm |
 | vdd | supply | 1.7 to 1.9 V; the input transistor's source, so keep it quiet |
 | vss | supply | ground and substrate |
@@ -50,8 +50,8 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 
 | condition | range |
 |---|---|
-| supply `vdd` | 1.7 to 1.9 V |
-| reference `vref` | half the supply |
+| supply `vdd` | 1.7 to 1.9 V; the settling figures after power-up are for a 1 ms supply ramp from zero |
+| reference `vref` | half the supply, from a source of at most 1 kOhm that sinks the reference divider's current; a larger source impedance moves the baseline away from the reference |
 | temperature | -20 to 85 C |
 | detector capacitance | 10 pF nominal; at least 2 pF for 45 degrees of CSA phase margin at every corner; 5 to 20 pF characterised for noise |
 | input charge | 0.4 to 20 fC within 1% nonlinearity at every corner |
@@ -81,7 +81,7 @@ The table gives every judged figure at the five corners of the specification (tt
 | dummy phase margin | deg | extracted | 55.7 | 53.4 | 60.3 | 50.7 | 58.3 | 49.0 (ss_low_cold_1v7) |
 | integrator phase margin | deg | extracted | 78.3 | 85.5 | 83.5 | 72.6 | 71.8 | 70.5 (fs_low_cold_1v9) |
 | bias after power-up | uA | extracted | 5.15 | 3.81 | 4.94 | 5.62 | 7.36 | 4.83 (ff_high_hot_1v7) |
-| settling after power-up | us | extracted | 146 | 247 | 238 | 56 | 72 | 263 (sf_high_hot_1v7) |
+| settling after power-up, 1 ms supply ramp | us | extracted | 146 | 247 | 238 | 56 | 72 | 263 (sf_high_hot_1v7) |
 | model peak error | % | model | 1.11 | 1.32 | 1.87 | 0.57 | 0.83 | 1.77 (ff_high_hot_1v7) |
 | model nonlinearity, 64 charges | % FS | model | 0.024 | 0.029 | 0.066 | 0.019 | 0.046 | 0.069 (sf_high_hot_1v7) |
 | output sink over its demand, worst stage | % | extracted | 95.7 | 75.4 | 147.5 | 57.5 | 124.8 | 56.3 (ss_low_cold_1v7) |
@@ -146,7 +146,7 @@ The chain is DC-coupled from the CSA through Rf, the follower and Rpz, so strip 
 
 ## Supply and power
 
-The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.45 fC at the input at tt, and 10.40 to 10.49 fC over the fifteen corners of the sign-off (startup testbench, transistor channel with the core as extracted, in the clean-clone run named in the results section). Each uV of supply noise in the shaper's band therefore adds about 65 e-, so `vdd` must be filtered to a few uV rms in that band. After power-up the bias comes up and the output settles within 10 mV of its baseline 146 us after the end of the supply ramp at tt, and within 263 us at every corner (results table). The channel draws 1.239 mW (688 uA) from 1.8 V at tt (power testbench, same run).
+The input transistor's source is the `vdd` pin, so a supply step looks like charge. A 1 mV step on `vdd` reads as 10.45 fC at the input at tt, and 10.40 to 10.49 fC over the fifteen corners of the sign-off (startup testbench, transistor channel with the core as extracted, in the clean-clone run named in the results section). Each uV of supply noise in the shaper's band therefore adds about 65 e-, so `vdd` must be filtered to a few uV rms in that band. With the startup testbench's 1 ms supply ramp from zero, the bias comes up and the output settles within 10 mV of its baseline 146 us after the end of the ramp at tt, and within 263 us at every corner (results table). A faster ramp settles later. With a 1 us ramp the output takes longer than 500 us to settle at tt and at several corners. The channel draws 1.239 mW (688 uA) from 1.8 V at tt (power testbench, same run).
 
 ## Fast mode
 
