@@ -101,7 +101,7 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 
 ## Continuous integration
 
-`bash .ci/run` in a fresh clone with an empty HOME took 1463 s (24 min 23 s) of wall time and 144.6 CPU-minutes of user time (`time bash .ci/run`) on this machine's 8 cores on 2026-12-25 (commit c4dc324). The channel's rows, in both modes at their corners, took 950 s and the three planted faults 471 s. The drawn core's configuration took about 15 s. A second clean-clone run at commit a607da6, after changes to documents, plots and comments only, took 1516 s (25 min 16 s) and 147.4 CPU-minutes and gave the same values. A third, at commit 145c874, took 1668 s (27 min 48 s) and 158.0 CPU-minutes, over the budget of 150. The user time is close to the 150 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and each new sign-off corner adds about 6 CPU-minutes. The grid (`make crossings`) is not part of CI. In both modes it took 64 minutes on 8 cores (373 CPU-minutes), and 13 more minutes to run again the fast-mode integrator_loop column that lost six points to the machine's memory (doc/crossings.rst).
+`bash .ci/run` in a fresh clone with an empty HOME took 1463 s (24 min 23 s) of wall time and 144.6 CPU-minutes of user time (`time bash .ci/run`) on this machine's 8 cores on 2026-12-25 (commit c4dc324). The channel's rows, in both modes at their corners, took 950 s and the three planted faults 471 s. The drawn core's configuration took about 15 s. A second clean-clone run at commit a607da6, after changes to documents, plots and comments only, took 1516 s (25 min 16 s) and 147.4 CPU-minutes and gave the same values. A third, at commit 145c874, took 1668 s (27 min 48 s) and 158.0 CPU-minutes, over the budget of 150. A fourth, at commit faf0ae0, after changes to documents and one label of the results table, took 1761 s (29 min 21 s) and 166.0 CPU-minutes, again over the budget and close to the 30 minutes of wall time, with the same values in every results table; its three planted faults took 662 s. The user time is close to the 150 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and each new sign-off corner adds about 6 CPU-minutes. The grid (`make crossings`) is not part of CI. In both modes it took 64 minutes on 8 cores (373 CPU-minutes), and 13 more minutes to run again the fast-mode integrator_loop column that lost six points to the machine's memory (doc/crossings.rst).
 
 ## Design documents
 
