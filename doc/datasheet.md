@@ -51,7 +51,7 @@ strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2
 | condition | range |
 |---|---|
 | supply `vdd` | 1.7 to 1.9 V; the settling figures after power-up are for a 1 ms supply ramp from zero |
-| reference `vref` | half the supply, from a source of at most 1 kOhm that sinks the reference divider's current; a larger source impedance moves the baseline away from the reference |
+| reference `vref` | half the supply, from a source of at most 1 kOhm for the baseline figures to hold (the `vref` row of Ports gives why and the current it must sink) |
 | temperature | -20 to 85 C |
 | detector capacitance | 10 pF nominal; at least 2 pF for 45 degrees of CSA phase margin at every corner; 5 to 20 pF characterised for noise |
 | input charge | 0.4 to 20 fC within 1% nonlinearity at every corner |
