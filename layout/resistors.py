@@ -32,14 +32,18 @@ FIELD = 3.0
 BOTTOM = 2.8
 
 
-# Draw one res_high_po leg centred on x, its body starting at y
+# Draw one res_high_po leg centred on x, its body starting at y; each
+# 0.19 x 2.0 um contact starts at the body's end and the head's poly runs
+# 0.08 um past it, as in the kit's own res_high_po, so that poly encloses the
+# contact by at least 0.08 um and the nitride cut (0.095 um past the poly) by
+# at least 0.175 um
 def leg(cell, x, y, width, length):
     half = width / 2
     top = y + length
     box(cell, POLY, x - half, y - HEAD, x + half, top + HEAD)
     box(cell, POLY_RES, x - half, y, x + half, top)
     box(cell, NPC, x - half - 0.095, y - HEAD - 0.095, x + half + 0.095, top + HEAD + 0.095)
-    for end in (y - HEAD, top + 0.08):
+    for end in (y - 2.0, top):
         box(cell, LICON, x - 0.095, end, x + 0.095, end + 2.0)
     box(cell, LI, x - half, y - HEAD, x + half, y + 0.08)
     box(cell, LI, x - half, top - 0.08, x + half, top + HEAD)

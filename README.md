@@ -1,6 +1,6 @@
 # nephos-shaper
 
-nephos-shaper is one readout channel for a silicon strip on SKY130, built at transistor level. A folded-cascode charge-sensitive amplifier (CSA) with one PMOS input transistor and a res_high_po feedback resistor is followed by a pole-zero differentiator and four identical direct-coupled real-pole integrators, which form a pseudo-Gaussian CR-RC^4 shaper. A 20 fC charge on a 10 pF strip gives about 400 mV at the output, peaking about 1.9 us after the charge arrives, from one 1.8 V supply (1.7 to 1.9 V, -20 to 85 C). The static CMOS input `fast` selects a second shaping time: with it high the pulse peaks about 0.97 us after the charge, at the same gain. A dummy preamplifier and a reference divider let the chain idle at the external reference `vref`, and a beta multiplier with start-up biases every block. The charge amplifier and pole-zero core is drawn, passes DRC and LVS, and is simulated as extracted in every channel testbench.
+nephos-shaper is one readout channel for a silicon strip on SKY130, built at transistor level. A folded-cascode charge-sensitive amplifier (CSA) with one PMOS input transistor and a res_high_po feedback resistor is followed by a pole-zero differentiator and four identical direct-coupled real-pole integrators, which form a pseudo-Gaussian CR-RC^4 shaper. A 20 fC charge on a 10 pF strip gives about 400 mV at the output, peaking about 1.9 us after the charge arrives, from one 1.8 V supply (1.7 to 1.9 V, -20 to 85 C). The static CMOS input `fast` selects a second shaping time: with it high the pulse peaks about 0.97 us after the charge, at the same gain. A dummy preamplifier and a reference divider let the chain idle at the external reference `vref`, and a beta multiplier with start-up biases every block. The charge amplifier and pole-zero core is drawn, passes the sign-off's DRC and LVS and the kit's poly-contact rules that the sign-off's deck leaves out, and is simulated as extracted in every channel testbench. Known issues lists what else the kit's full DRC deck marks on it.
 
 ```
 strip --> in --> CSA --> follower --> csa --[Rpz || Cpz]--> pz --> int1 --> int2 --> int3 --> int4 --> out
@@ -110,6 +110,15 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 - doc/design_changes.rst: where the design departs from the channel plan, and why.
 - doc/design_review.rst: the review tables of the plan's faults and the test or run that covers each.
 - doc/notes/: one short note for each design failure met, with its cause and fix.
+
+## Known issues
+
+The sign-off's DRC runs the kit's KLayout deck sky130A_mr.drc, which does not check the poly-contact rules licon.8 (poly around a poly contact, 0.05 um) and licon.15 (nitride cut around it, 0.1 um). `make test` runs the kit's full deck sky130A.lydrc with its front-end rules on over the drawn core (layout/front_end_rules.py) and fails on any marker of these two rules; its run of 2026-12-26 (`python -m layout.front_end_rules build/gds/csa_core.gds`) found none. That run marks four other rules on the core, which the sign-off's deck does not mark and which were not changed:
+
+- csa_pz:drc:csa_core/licon.12 (4 markers): the deck marks each diffusion that a gate crosses and that is wider than 5.7 um both ways. One is the sink row, whose 14.4 um fingers have their drain contacts over the middle 2 um only, so that the ends of a drain lie 6.2 um from a contact, over the rule's 5.7 um. The other three regions were not examined.
+- csa_pz:drc:csa_core/capm.11 (1 marker): a capm edge of the MIM array 0.08 um from a met2 edge, where the deck asks for 0.14 um (its message says 0.5 um). Not examined further.
+- csa_pz:drc:csa_core/licon.7 (102 markers): one on each 0.19 x 2.0 um contact of the res_high_po legs. The rule is a tap's enclosure of its contact; the deck marks the two contacts of a res_high_po drawn by the kit's own Magic generator in the same way.
+- csa_pz:drc:csa_core/m3.3ab (215 markers): all in the MIM array, each a pair of collinear edges at zero distance, where the deck splits one met3 shape into a part wider than 3 um and the rest.
 
 ## Open items
 

@@ -210,6 +210,6 @@ The model is exact only where it was fitted. Its CSA's DC open-loop gain is a fi
 
 ## Layout
 
-The CSA core is 395 by 279 um and passes DRC (KLayout and Magic) and LVS (signoff/csa_pz.toml). The transistor rows run along the bottom, with the Rf serpentine and its centred Rpz legs at the left and the MIM array with its dummy ring at the right. The input row sits in an n-well of its own, with an n+ ring on `vdd` inside it and a p+ ring on `vss` around it, and the loads and current sources share a second n-well. The extracted wiring adds 106 fF at `in`, 81 fF at `x`, 68 fF at the folding node and 6.5 fF at the dummy's folding node (`make extract`, run of 2026-12-25).
+The CSA core is 395 by 279 um and passes the sign-off's DRC (KLayout and Magic) and LVS (signoff/csa_pz.toml), and the poly-contact rules licon.8 and licon.15 of the kit's full KLayout deck, which `make test` runs. That deck marks four other rules on the core (licon.12 at the sink row among them), listed in the README's known issues. The transistor rows run along the bottom, with the Rf serpentine and its centred Rpz legs at the left and the MIM array with its dummy ring at the right. The input row sits in an n-well of its own, with an n+ ring on `vdd` inside it and a p+ ring on `vss` around it, and the loads and current sources share a second n-well. The extracted wiring adds 106 fF at `in`, 81 fF at `x`, 68 fF at the folding node and 6.5 fF at the dummy's folding node (`make extract`, run of 2026-12-25).
 
 ![The drawn core](csa_core_layout.png)
