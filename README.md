@@ -101,7 +101,7 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 
 ## Continuous integration
 
-`bash .ci/run` in a fresh clone with an empty HOME took 1463 s (24 min 23 s) of wall time and 144.6 CPU-minutes of user time (`time bash .ci/run`) on this machine's 8 cores on 2026-12-25 (commit c4dc324). The channel's rows, in both modes at their corners, took 950 s and the three planted faults 471 s. The drawn core's configuration took about 15 s. A second clean-clone run at commit a607da6, after changes to documents, plots and comments only, took 1516 s (25 min 16 s) and 147.4 CPU-minutes and gave the same values. A third, at commit 145c874, took 1668 s (27 min 48 s) and 158.0 CPU-minutes, over the budget of 150. A fourth, at commit faf0ae0, after changes to documents and one label of the results table, took 1761 s (29 min 21 s) and 166.0 CPU-minutes, again over the budget and close to the 30 minutes of wall time, with the same values in every results table; its three planted faults took 662 s. The user time is close to the 150 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and each new sign-off corner adds about 6 CPU-minutes. The grid (`make crossings`) is not part of CI. In both modes it took 64 minutes on 8 cores (373 CPU-minutes), and 13 more minutes to run again the fast-mode integrator_loop column that lost six points to the machine's memory (doc/crossings.rst).
+`bash .ci/run` in a fresh clone with an empty HOME took 1463 s (24 min 23 s) of wall time and 144.6 CPU-minutes of user time (`time bash .ci/run`) on this machine's 8 cores on 2026-12-25 (commit c4dc324). The channel's rows, in both modes at their corners, took 950 s and the three planted faults 471 s. The drawn core's configuration took about 15 s. A second clean-clone run at commit a607da6, after changes to documents, plots and comments only, took 1516 s (25 min 16 s) and 147.4 CPU-minutes and gave the same values. A third, at commit 145c874, took 1668 s (27 min 48 s) and 158.0 CPU-minutes, over the budget of 150. A fourth, at commit faf0ae0, after changes to documents and one label of the results table, took 1761 s (29 min 21 s) and 166.0 CPU-minutes, again over the budget and close to the 30 minutes of wall time, with the same values in every results table; its three planted faults took 662 s. A fifth, at commit 7b61d3c, after the move of the resistor legs' contacts, which leaves the extracted netlist as it was, took 2349 s (39 min 9 s) and 225.1 CPU-minutes on 2026-12-26, with the same values in every results table. Its channel rows took 1454 s and its faults 792 s, against 1042 s and 662 s at faf0ae0 for the same netlists and benches, so this machine ran slower that day; the run is over both the 30 minutes of wall time and the 150 CPU-minutes. The user time is over the 150 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and each new sign-off corner adds about 6 CPU-minutes. The grid (`make crossings`) is not part of CI. In both modes it took 64 minutes on 8 cores (373 CPU-minutes), and 13 more minutes to run again the fast-mode integrator_loop column that lost six points to the machine's memory (doc/crossings.rst).
 
 ## Design documents
 
@@ -115,7 +115,7 @@ Every testbench is a plain ngspice deck under benches/, and the project's own ng
 
 The sign-off's DRC runs the kit's KLayout deck sky130A_mr.drc, which does not check the poly-contact rules licon.8 (poly around a poly contact, 0.05 um) and licon.15 (nitride cut around it, 0.1 um). `make test` runs the kit's full deck sky130A.lydrc with its front-end rules on over the drawn core (layout/front_end_rules.py) and fails on any marker of these two rules; its run of 2026-12-26 (`python -m layout.front_end_rules build/gds/csa_core.gds`) found none. That run marks four other rules on the core, which the sign-off's deck does not mark and which were not changed:
 
-- csa_pz:drc:csa_core/licon.12 (4 markers): the deck marks each diffusion that a gate crosses and that is wider than 5.7 um both ways. One is the sink row, whose 14.4 um fingers have their drain contacts over the middle 2 um only, so that the ends of a drain lie 6.2 um from a contact, over the rule's 5.7 um. The other three regions were not examined.
+- csa_pz:drc:csa_core/licon.12 (4 markers): the deck marks each diffusion that a gate crosses and that is wider than 5.7 um both ways. One is the sink row, whose 14.4 um fingers have their drain contacts over the middle 2 um only, so that the ends of a drain lie about 6.3 um from the nearest contact (measured on the GDS), over the rule's 5.7 um. The other three regions were not examined.
 - csa_pz:drc:csa_core/capm.11 (1 marker): a capm edge of the MIM array 0.08 um from a met2 edge, where the deck asks for 0.14 um (its message says 0.5 um). Not examined further.
 - csa_pz:drc:csa_core/licon.7 (102 markers): one on each 0.19 x 2.0 um contact of the res_high_po legs. The rule is a tap's enclosure of its contact; the deck marks the two contacts of a res_high_po drawn by the kit's own Magic generator in the same way.
 - csa_pz:drc:csa_core/m3.3ab (215 markers): all in the MIM array, each a pair of collinear edges at zero distance, where the deck splits one met3 shape into a part wider than 3 um and the rest.
