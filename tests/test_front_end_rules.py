@@ -1,5 +1,7 @@
 """Tests of the run of the kit's KLayout deck with its front-end rules on."""
 
+from collections import Counter
+
 import gdstk
 import pytest
 
@@ -47,8 +49,10 @@ def test_contacts_at_the_heads_ends_are_marked_and_the_kits_form_is_not(tmp_path
     assert good["licon.15"] == 0 and good["licon.8"] == 0
 
 
-def test_the_command_fails_on_a_broken_leg(tmp_path):
-    assert front_end_rules.main([str(one_leg(tmp_path / "bad.gds", contact_at_the_end))]) == 1
+def test_the_command_fails_on_a_marker_of_either_rule_and_only_then(monkeypatch):
+    for found, code in (({"licon.8": 2}, 1), ({"licon.15": 1}, 1), ({"licon.7": 102, "m3.3ab": 215}, 0)):
+        monkeypatch.setattr(front_end_rules, "run", lambda gds, folder, found=found: Counter(found))
+        assert front_end_rules.main(["core.gds"]) == code, found
 
 
 def test_a_missing_layout_fails(tmp_path):
